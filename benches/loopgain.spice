@@ -1,0 +1,34 @@
+* Pribal cross-coupled load loop gain
+
+.include benches/fixture.spice
+
+* pribal wired by hand, opened between the M4 coupling network (F4) and the M4 gate (G4)
+xcore vdd 0 in xp xn xcm vgcg vbcs vbp isink g4 f4 pribal_core
+xbias vdd 0 ibias xcm vgcg vbcs vbp isink vbf pribal_bias
+xfollower vdd 0 xp xn outp outn vbf pribal_follower
+vinject joint f4 dc 0 ac 1
+vsense joint g4 dc 0
+iinject 0 joint dc 0 ac 0
+
+vsupply supply 0 {vdd}
+vsource emf 0 dc 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* voltage injection
+ac dec 40 1meg 10g
+let va = v(f4)
+let vb = v(g4)
+wrdata loop_v.dat va vb
+
+* current injection
+alter vinject acmag = 0
+alter iinject acmag = 1
+ac dec 40 1meg 10g
+let ia = i(vinject)
+let ib = i(vsense)
+wrdata loop_i.dat ia ib
+.endc
+.end

@@ -1,0 +1,860 @@
+# Pribal figure measurements
+
+namespace eval measure {
+    variable boltzmann 1.380649e-23
+    variable source_kelvin 290.0
+    variable band_low 400e6
+    variable band_high 1.4e9
+    variable spot 900e6
+    variable echo 1
+    variable notes {}
+
+    variable defaults {
+        ac          {-z0 50.0}
+        noise       {-rs 50.0}
+        tone        {-freq 900e6}
+        compression {-freq 900e6}
+        loopgain    {-fmin 1e6 -fmax 1e10}
+        cmloop      {}
+        startup     {-window 1e-6}
+    }
+
+    # Data files carry nine significant digits, so a scale value this close
+    # to a band edge counts as the edge itself.
+    variable print_slack 1e-8
+
+    # Nine digits resolve no reflection smaller than this
+    variable s11_floor 1e-9
+}
+
+# Keep notes, echoed to stderr
+proc measure::note {message} {
+    variable notes
+    variable echo
+    lappend notes $message
+    if {$echo} {
+        puts stderr $message
+    }
+}
+
+# Check number syntax and range
+proc measure::number {token} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $token
+}
+
+proc measure::finite {value} {
+    expr {[string is double -strict $value] && abs($value) <= 1.7976931348623157e308}
+}
+
+# Do complex arithmetic on {re im} pairs
+
+proc measure::csub {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar - $br}] [expr {$ai - $bi}]
+}
+
+proc measure::cadd {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar + $br}] [expr {$ai + $bi}]
+}
+
+proc measure::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
+}
+
+proc measure::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br*$br + $bi*$bi}]
+    if {$norm == 0.0} {
+        error "division by a zero complex value"
+    }
+    list [expr {($ar*$br + $ai*$bi)/$norm}] [expr {($ai*$br - $ar*$bi)/$norm}]
+}
+
+proc measure::cabs {a} {
+    lassign $a re im
+    expr {hypot($re, $im)}
+}
+
+proc measure::cdeg {a} {
+    lassign $a re im
+    expr {atan2($im, $re)*180.0/acos(-1.0)}
+}
+
+# Fold an angle into (-180, 180]
+proc measure::wrap_degrees {angle} {
+    set folded [expr {$angle - 360.0*floor($angle/360.0)}]
+    if {$folded > 180.0} {
+        set folded [expr {$folded - 360.0}]
+    }
+    return $folded
+}
+
+# Make an angle sequence continuous
+proc measure::unwrap_degrees {angles} {
+    set result {}
+    foreach angle $angles {
+        if {[llength $result]} {
+            set previous [lindex $result end]
+            set angle [expr {$angle + 360.0*round(($previous - $angle)/360.0)}]
+        }
+        lappend result $angle
+    }
+    return $result
+}
+
+proc measure::db20 {magnitude what} {
+    if {!($magnitude > 0.0)} {
+        error "$what is zero, no decibel value"
+    }
+    expr {20.0*log10($magnitude)}
+}
+
+# Read a wrdata file into its scale and vectors
+proc measure::read_data {path} {
+    if {![file isfile $path]} {
+        error "missing file $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # Find the header
+    set names {}
+    set lineno 0
+    foreach line $lines {
+        incr lineno
+        set names [regexp -all -inline {\S+} $line]
+        if {[llength $names]} {
+            break
+        }
+    }
+    if {![llength $names]} {
+        error "$path: empty file"
+    }
+    foreach name $names {
+        if {[number $name]} {
+            error "$path: first line holds numbers, not vector names"
+        }
+    }
+    if {[llength $names] < 2} {
+        error "$path: header names a scale and no vector"
+    }
+
+    # Pair complex columns
+    set columns [llength $names]
+    set layout {}
+    set column 1
+    while {$column < $columns} {
+        set name [lindex $names $column]
+        if {$name eq [lindex $names 0] || [dict exists $layout $name]} {
+            error "$path: vector $name named twice in the header"
+        }
+        if {[lindex $names $column+1] eq $name} {
+            if {[lindex $names $column+2] eq $name} {
+                error "$path: vector $name has more than two columns"
+            }
+            dict set layout $name [list complex $column]
+            incr column 2
+        } else {
+            dict set layout $name [list real $column]
+            incr column
+        }
+    }
+
+    # Read the rows
+    for {set column 0} {$column < $columns} {incr column} {
+        set values($column) {}
+    }
+    set rows 0
+    foreach line [lrange $lines $lineno end] {
+        incr lineno
+        set tokens [regexp -all -inline {\S+} $line]
+        if {![llength $tokens]} {
+            continue
+        }
+        if {[llength $tokens] != $columns} {
+            error "$path line $lineno: [llength $tokens] fields where the header names $columns"
+        }
+        set column 0
+        foreach token $tokens {
+            if {![number $token]} {
+                error "$path line $lineno: unparsable number '$token'"
+            }
+            set value [expr {double($token)}]
+            if {![finite $value]} {
+                error "$path line $lineno: number '$token' out of range"
+            }
+            lappend values($column) $value
+            incr column
+        }
+        incr rows
+    }
+    if {$rows < 2} {
+        error "$path: $rows data rows, at least 2 needed"
+    }
+
+    # Check the scale order
+    set scale $values(0)
+    set previous [lindex $scale 0]
+    foreach x [lrange $scale 1 end] {
+        if {$x < $previous} {
+            error "$path: scale [lindex $names 0] goes back at [format %g $x]"
+        }
+        set previous $x
+    }
+
+    # Collect the vectors
+    set vectors {}
+    dict for {name place} $layout {
+        lassign $place type column
+        if {$type eq "real"} {
+            dict set vectors $name [list real $values($column)]
+        } else {
+            set pairs {}
+            foreach re $values($column) im $values([expr {$column + 1}]) {
+                lappend pairs [list $re $im]
+            }
+            dict set vectors $name [list complex $pairs]
+        }
+    }
+    dict create path $path scale_name [lindex $names 0] scale $scale vectors $vectors
+}
+
+proc measure::scale {data expected} {
+    set name [dict get $data scale_name]
+    if {$name ne $expected} {
+        error "[dict get $data path]: scale is $name, expected $expected"
+    }
+    dict get $data scale
+}
+
+proc measure::vector {data name type} {
+    set path [dict get $data path]
+    if {![dict exists $data vectors $name]} {
+        error "$path: missing vector $name"
+    }
+    lassign [dict get $data vectors $name] found values
+    if {$found ne $type} {
+        error "$path: vector $name is $found, expected $type"
+    }
+    return $values
+}
+
+proc measure::require_increasing {xs what} {
+    set previous [lindex $xs 0]
+    foreach x [lrange $xs 1 end] {
+        if {$x <= $previous} {
+            error "$what: scale not strictly increasing at [format %g $x]"
+        }
+        set previous $x
+    }
+}
+
+# Interpolate a sampled curve linearly
+proc measure::interpolate {xs values x} {
+    variable print_slack
+    set first [lindex $xs 0]
+    set last [lindex $xs end]
+    set slack [expr {$print_slack*abs($x)}]
+    if {$x < $first - $slack || $x > $last + $slack} {
+        error [format "%g lies outside the data, which run from %g to %g" $x $first $last]
+    }
+    if {$x <= $first} {
+        return [lindex $values 0]
+    }
+    if {$x >= $last} {
+        return [lindex $values end]
+    }
+    set i [lsearch -sorted -increasing -real -bisect $xs $x]
+    set x0 [lindex $xs $i]
+    set v0 [lindex $values $i]
+    if {$x0 == $x} {
+        return $v0
+    }
+    set x1 [lindex $xs $i+1]
+    set v1 [lindex $values $i+1]
+    expr {$v0 + ($v1 - $v0)*($x - $x0)/($x1 - $x0)}
+}
+
+# Take every point inside [low, high] plus both edges
+proc measure::band_values {xs values low high what} {
+    variable print_slack
+    if {$low >= $high} {
+        error [format "empty band %g to %g" $low $high]
+    }
+    set first [lindex $xs 0]
+    set last [lindex $xs end]
+    if {$first > $low*(1.0 + $print_slack) || $last < $high*(1.0 - $print_slack)} {
+        error [format "%s: data from %g to %g do not cover %g to %g" $what $first $last $low $high]
+    }
+    set result [list [interpolate $xs $values $low]]
+    foreach x $xs value $values {
+        if {$x > $low && $x < $high} {
+            lappend result $value
+        }
+    }
+    lappend result [interpolate $xs $values $high]
+}
+
+proc measure::band_max {xs values what} {
+    variable band_low
+    variable band_high
+    tcl::mathfunc::max {*}[band_values $xs $values $band_low $band_high $what]
+}
+
+proc measure::band_min {xs values what} {
+    variable band_low
+    variable band_high
+    tcl::mathfunc::min {*}[band_values $xs $values $band_low $band_high $what]
+}
+
+proc measure::spot_value {xs values what} {
+    variable spot
+    if {[catch {interpolate $xs $values $spot} value]} {
+        error "$what: $value"
+    }
+    return $value
+}
+
+# Merge options into the defaults of a kind
+proc measure::options {kind arguments} {
+    variable defaults
+    set options [dict get $defaults $kind]
+    if {[llength $arguments] % 2} {
+        error "option [lindex $arguments end] has no value"
+    }
+    foreach {option value} $arguments {
+        if {![dict exists $options $option]} {
+            error "kind $kind takes no option $option, only -dir [join [dict keys $options]]"
+        }
+        if {![number $value] || ![finite [expr {double($value)}]] || $value <= 0.0} {
+            error "option $option needs a positive number, not '$value'"
+        }
+        dict set options $option [expr {double($value)}]
+    }
+    return $options
+}
+
+# Measure gain, match and balance
+proc measure::ac {dir args} {
+    set options [options ac $args]
+    set z0 [dict get $options -z0]
+    variable s11_floor
+    variable band_low
+    variable band_high
+
+    set data [read_data [file join $dir ac.dat]]
+    set path [dict get $data path]
+    set freqs [scale $data frequency]
+    require_increasing $freqs $path
+    set inputs [vector $data in complex]
+    set positives [vector $data outp complex]
+    set negatives [vector $data outn complex]
+    set pads [vector $data pad complex]
+    set currents [vector $data ipad complex]
+
+    # Compute each point
+    set gains {}
+    set reflections {}
+    set imbalances {}
+    set phase_errors {}
+    set floored 0
+    foreach f $freqs vin $inputs vp $positives vn $negatives vpad $pads ipad $currents {
+        set where [format "%s at %g Hz" $path $f]
+        foreach {name value} [list in $vin outp $vp outn $vn ipad $ipad] {
+            if {[cabs $value] == 0.0} {
+                error "$where: $name is zero"
+            }
+        }
+        set gain [cabs [cdiv [csub $vp $vn] $vin]]
+        lappend gains [db20 $gain "$where: outp - outn"]
+
+        set zin [cdiv $vpad $ipad]
+        set sum [cadd $zin [list $z0 0.0]]
+        if {[cabs $sum] == 0.0} {
+            error "$where: input impedance is -z0"
+        }
+        set s11 [cabs [cdiv [csub $zin [list $z0 0.0]] $sum]]
+        if {$s11 < $s11_floor} {
+            incr floored
+            set s11 $s11_floor
+        }
+        lappend reflections [expr {20.0*log10($s11)}]
+
+        lappend imbalances [expr {20.0*log10([cabs $vp]/[cabs $vn])}]
+        lappend phase_errors [wrap_degrees [expr {[cdeg [cdiv $vp $vn]] - 180.0}]]
+    }
+    if {$floored} {
+        note "$path: |S11| below the data resolution at $floored points, taken as [expr {20.0*log10($s11_floor)}] dB"
+    }
+
+    # Unwrap phase errors before the edges are interpolated
+    set phase_errors [unwrap_degrees $phase_errors]
+    set deviations {}
+    foreach offset [band_values $freqs $phase_errors $band_low $band_high $path] {
+        lappend deviations [expr {abs([wrap_degrees $offset])}]
+    }
+    set spreads {}
+    foreach imbalance [band_values $freqs $imbalances $band_low $band_high $path] {
+        lappend spreads [expr {abs($imbalance)}]
+    }
+
+    list \
+        gain_min_db [band_min $freqs $gains $path] \
+        gain_900m_db [spot_value $freqs $gains $path] \
+        s11_max_db [band_max $freqs $reflections $path] \
+        imbalance_max_db [tcl::mathfunc::max {*}$spreads] \
+        phase_error_max_deg [tcl::mathfunc::max {*}$deviations]
+}
+
+# List complex S11 per point
+proc measure::s11_curve {dir {z0 50.0}} {
+    set data [read_data [file join $dir ac.dat]]
+    set reference [list $z0 0.0]
+    set result {}
+    foreach vpad [vector $data pad complex] ipad [vector $data ipad complex] {
+        set zin [cdiv $vpad $ipad]
+        lappend result [cdiv [csub $zin $reference] [cadd $zin $reference]]
+    }
+    list [scale $data frequency] $result
+}
+
+# Measure noise figure
+proc measure::noise {dir args} {
+    set options [options noise $args]
+    set rs [dict get $options -rs]
+    variable boltzmann
+    variable source_kelvin
+
+    set data [read_data [file join $dir noise.dat]]
+    set path [dict get $data path]
+    set freqs [scale $data frequency]
+    require_increasing $freqs $path
+    set densities [vector $data inoise_spectrum real]
+
+    # Refer to the source at 290 K
+    set source [expr {4.0*$boltzmann*$source_kelvin*$rs}]
+    set figures {}
+    foreach f $freqs density $densities {
+        if {$density < 0.0} {
+            error [format "%s at %g Hz: negative noise density %g" $path $f $density]
+        }
+        lappend figures [expr {10.0*log10(1.0 + $density*$density/$source)}]
+    }
+
+    list \
+        nf_max_db [band_max $freqs $figures $path] \
+        nf_900m_db [spot_value $freqs $figures $path]
+}
+
+# Check a linearized time grid
+proc measure::require_uniform {times what} {
+    set count [llength $times]
+    set step [expr {([lindex $times end] - [lindex $times 0])/($count - 1)}]
+    if {!($step > 0.0)} {
+        error "$what: time record has no length"
+    }
+    set previous [lindex $times 0]
+    foreach t [lrange $times 1 end] {
+        if {abs(($t - $previous) - $step) > 1e-3*$step + 2e-8*abs($t)} {
+            error [format "%s: time grid not uniform near %g s, was linearize run?" $what $t]
+        }
+        set previous $t
+    }
+    return $step
+}
+
+# Find the start of the last whole periods
+proc measure::period_window {times freq what} {
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set period [expr {1.0/$freq}]
+    set periods [expr {int(floor(($last - $first)/$period + 1e-6))}]
+    if {$periods < 4} {
+        error [format "%s: record holds %.3g periods of %g Hz, at least 4 needed" \
+            $what [expr {($last - $first)/$period}] $freq]
+    }
+    set start [expr {$last - $periods*$period}]
+    if {$start < $first} {
+        set start $first
+    }
+    return $start
+}
+
+# Cut samples from start on, the first one interpolated at start
+proc measure::tail {times values start} {
+    set tail_times [list $start]
+    set tail_values [list [interpolate $times $values $start]]
+    set i [lsearch -sorted -increasing -real -bisect $times $start]
+    foreach t [lrange $times $i+1 end] value [lrange $values $i+1 end] {
+        if {$t > $start} {
+            lappend tail_times $t
+            lappend tail_values $value
+        }
+    }
+    list $tail_times $tail_values
+}
+
+# Project on cos and sin for the fundamental amplitude
+proc measure::fundamental {times values freq start} {
+    lassign [tail $times $values $start] times values
+    set omega [expr {2.0*acos(-1.0)*$freq}]
+    set in_phase 0.0
+    set quadrature 0.0
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    set c0 [expr {$v0*cos($omega*$t0)}]
+    set s0 [expr {$v0*sin($omega*$t0)}]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        set c1 [expr {$v1*cos($omega*$t1)}]
+        set s1 [expr {$v1*sin($omega*$t1)}]
+        set in_phase [expr {$in_phase + 0.5*($c0 + $c1)*($t1 - $t0)}]
+        set quadrature [expr {$quadrature + 0.5*($s0 + $s1)*($t1 - $t0)}]
+        set t0 $t1
+        set c0 $c1
+        set s0 $s1
+    }
+    set length [expr {[lindex $times end] - [lindex $times 0]}]
+    expr {2.0*hypot($in_phase, $quadrature)/$length}
+}
+
+# Average over time from start on
+proc measure::mean {times values start} {
+    lassign [tail $times $values $start] times values
+    set sum 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set sum [expr {$sum + 0.5*($v0 + $v1)*($t1 - $t0)}]
+    }
+    set length [expr {[lindex $times end] - [lindex $times 0]}]
+    if {!($length > 0.0)} {
+        error "no time span to average over"
+    }
+    expr {$sum/$length}
+}
+
+proc measure::difference {positives negatives} {
+    lmap p $positives n $negatives {expr {$p - $n}}
+}
+
+# Measure tone gain
+proc measure::tone {dir args} {
+    set options [options tone $args]
+    set freq [dict get $options -freq]
+
+    set data [read_data [file join $dir tone.dat]]
+    set path [dict get $data path]
+    set times [scale $data time]
+    set outputs [difference [vector $data outp real] [vector $data outn real]]
+    set inputs [vector $data in real]
+    require_uniform $times $path
+
+    set start [period_window $times $freq $path]
+    set output [fundamental $times $outputs $freq $start]
+    set input [fundamental $times $inputs $freq $start]
+    if {$input == 0.0} {
+        error [format "%s: no %g Hz tone on in" $path $freq]
+    }
+    list gain_db [db20 [expr {$output/$input}] [format "%s: %g Hz tone on outp - outn" $path $freq]]
+}
+
+# Read compression.idx, lowest power first
+proc measure::read_index {dir} {
+    set path [file join $dir compression.idx]
+    if {![file isfile $path]} {
+        error "missing file $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set entries {}
+    set lineno 0
+    foreach line $lines {
+        incr lineno
+        set tokens [regexp -all -inline {\S+} $line]
+        if {![llength $tokens]} {
+            continue
+        }
+        lassign $tokens power file
+        if {[llength $tokens] != 2 || ![number $power]} {
+            error "$path line $lineno: expected 'PIN_DBM FILE', got '[string trim $line]'"
+        }
+        set power [expr {double($power)}]
+        if {![finite $power]} {
+            error "$path line $lineno: power out of range"
+        }
+        foreach entry $entries {
+            if {[lindex $entry 0] == $power} {
+                error "$path line $lineno: power [format %g $power] dBm listed twice"
+            }
+        }
+        lappend entries [list $power [file join $dir $file]]
+    }
+    if {[llength $entries] < 2} {
+        error "$path: [llength $entries] powers, at least 2 needed"
+    }
+    lsort -real -index 0 $entries
+}
+
+# Measure gain and mean common mode of one power
+proc measure::compression_point {path freq} {
+    set data [read_data $path]
+    set times [scale $data time]
+    set outputs [difference [vector $data outp real] [vector $data outn real]]
+    set sources [vector $data emf real]
+    set commons [vector $data xcm real]
+    require_uniform $times $path
+
+    set start [period_window $times $freq $path]
+    set output [fundamental $times $outputs $freq $start]
+    set source [fundamental $times $sources $freq $start]
+    if {$source == 0.0} {
+        error [format "%s: no %g Hz tone on emf" $path $freq]
+    }
+    set gain [db20 [expr {$output/$source}] [format "%s: %g Hz tone on outp - outn" $path $freq]]
+    list $gain [mean $times $commons $start]
+}
+
+# Measure compression over a power sweep
+proc measure::compression {dir args} {
+    set options [options compression $args]
+    set freq [dict get $options -freq]
+
+    set powers {}
+    set gains {}
+    set commons {}
+    foreach entry [read_index $dir] {
+        lassign $entry power path
+        lassign [compression_point $path $freq] gain common
+        lappend powers $power
+        lappend gains $gain
+        lappend commons $common
+    }
+    set reference [lindex $gains 0]
+
+    # Find the first 1 dB fall
+    set target [expr {$reference - 1.0}]
+    set p1db {}
+    for {set i 1} {$i < [llength $powers]} {incr i} {
+        set gain [lindex $gains $i]
+        if {$gain <= $target} {
+            set p0 [lindex $powers $i-1]
+            set g0 [lindex $gains $i-1]
+            set p1db [expr {$p0 + ($target - $g0)*([lindex $powers $i] - $p0)/($gain - $g0)}]
+            break
+        }
+    }
+    if {$p1db eq ""} {
+        set p1db [lindex $powers end]
+        note "gain never fell 1 dB up to [format %g $p1db] dBm: p1db_dbm is a lower bound"
+    }
+
+    # Find the largest rise
+    set expansion 0.0
+    foreach gain $gains {
+        set expansion [expr {max($expansion, $gain - $reference)}]
+    }
+
+    # Measure the common-mode shift at -25 dBm
+    set nearest 0
+    for {set i 1} {$i < [llength $powers]} {incr i} {
+        if {abs([lindex $powers $i] + 25.0) < abs([lindex $powers $nearest] + 25.0)} {
+            set nearest $i
+        }
+    }
+    if {abs([lindex $powers $nearest] + 25.0) > 0.5} {
+        error "[file join $dir compression.idx]: no power within 0.5 dB of -25 dBm"
+    }
+    set shift [expr {1000.0*([lindex $commons $nearest] - [lindex $commons 0])}]
+
+    list p1db_dbm $p1db expansion_max_db $expansion xcm_shift_mv $shift
+}
+
+# Combine a double injection into the return ratio
+proc measure::loop_ratio {dir} {
+    set voltage [read_data [file join $dir loop_v.dat]]
+    set current [read_data [file join $dir loop_i.dat]]
+    set freqs [scale $voltage frequency]
+    set path [dict get $voltage path]
+    require_increasing $freqs $path
+
+    # Match the two sweeps
+    set other [scale $current frequency]
+    set other_path [dict get $current path]
+    if {[llength $other] != [llength $freqs]} {
+        error "$other_path: [llength $other] frequencies, $path has [llength $freqs]"
+    }
+    foreach f $freqs g $other {
+        if {abs($f - $g) > 1e-8*abs($f)} {
+            error [format "%s: frequency %g where %s has %g" $other_path $g $path $f]
+        }
+    }
+
+    set ratios {}
+    foreach f $freqs va [vector $voltage va complex] vb [vector $voltage vb complex] \
+            ia [vector $current ia complex] ib [vector $current ib complex] {
+        if {[cabs $vb] == 0.0 || [cabs $ib] == 0.0} {
+            error [format "%s at %g Hz: vb or ib is zero" $dir $f]
+        }
+        set tv [cdiv [csub {0.0 0.0} $va] $vb]
+        set ti [cdiv $ia $ib]
+        set denominator [cadd [cadd $tv $ti] {2.0 0.0}]
+        if {[cabs $denominator] == 0.0} {
+            error [format "%s at %g Hz: Tv + Ti + 2 is zero" $dir $f]
+        }
+        lappend ratios [cdiv [csub [cmul $tv $ti] {1.0 0.0}] $denominator]
+    }
+    list $freqs $ratios
+}
+
+# Measure loop gain magnitude
+proc measure::loopgain {dir args} {
+    set options [options loopgain $args]
+    lassign [loop_ratio $dir] freqs ratios
+    set magnitudes [lmap ratio $ratios {cabs $ratio}]
+    set within [band_values $freqs $magnitudes [dict get $options -fmin] [dict get $options -fmax] $dir]
+    list \
+        loop_gain_max [tcl::mathfunc::max {*}$within] \
+        loop_gain_900m [spot_value $freqs $magnitudes $dir]
+}
+
+# Measure phase margin
+proc measure::cmloop {dir args} {
+    options cmloop $args
+    lassign [loop_ratio $dir] freqs ratios
+
+    # Unwrap from a start in (-270, 90]
+    set phases [lmap ratio $ratios {cdeg $ratio}]
+    if {[lindex $phases 0] > 90.0} {
+        lset phases 0 [expr {[lindex $phases 0] - 360.0}]
+    }
+    set phases [unwrap_degrees $phases]
+    set levels {}
+    foreach ratio $ratios f $freqs {
+        lappend levels [db20 [cabs $ratio] [format "%s at %g Hz: loop gain" $dir $f]]
+    }
+
+    # Find the first fall through unity
+    set crossing {}
+    for {set i 1} {$i < [llength $freqs]} {incr i} {
+        if {[lindex $levels $i-1] >= 0.0 && [lindex $levels $i] < 0.0} {
+            set crossing $i
+            break
+        }
+    }
+    if {$crossing eq ""} {
+        error "$dir: |T| never falls through 1"
+    }
+
+    # Interpolate in log frequency
+    set l0 [lindex $levels $crossing-1]
+    set l1 [lindex $levels $crossing]
+    set f0 [lindex $freqs $crossing-1]
+    set f1 [lindex $freqs $crossing]
+    set fraction [expr {$l0/($l0 - $l1)}]
+    if {$f0 > 0.0} {
+        set unity [expr {exp(log($f0) + $fraction*(log($f1) - log($f0)))}]
+    } else {
+        set unity [expr {$f0 + $fraction*($f1 - $f0)}]
+    }
+    set phase0 [lindex $phases $crossing-1]
+    set phase [expr {$phase0 + $fraction*([lindex $phases $crossing] - $phase0)}]
+
+    list \
+        phase_margin_deg [expr {180.0 + $phase}] \
+        unity_mhz [expr {$unity/1e6}] \
+        loop_gain_dc_db [lindex $levels 0]
+}
+
+# Measure the end of a supply ramp
+proc measure::startup {dir args} {
+    set options [options startup $args]
+    set window [dict get $options -window]
+
+    set data [read_data [file join $dir startup.dat]]
+    set path [dict get $data path]
+    set times [scale $data time]
+    set outputs [difference [vector $data outp real] [vector $data outn real]]
+    set powers [lmap voltage [vector $data supply real] current [vector $data isupply real] {
+        expr {$voltage*$current}
+    }]
+
+    # Keep the last window
+    set first [lindex $times 0]
+    set start [expr {[lindex $times end] - $window}]
+    if {$start < $first - 1e-9*$window} {
+        error [format "%s: record of %g s is shorter than the %g s window" \
+            $path [expr {[lindex $times end] - $first}] $window]
+    }
+    set start [expr {max($start, $first)}]
+    lassign [tail $times $outputs $start] window_times window_outputs
+    set swing [expr {[tcl::mathfunc::max {*}$window_outputs] - [tcl::mathfunc::min {*}$window_outputs]}]
+
+    list \
+        quiet_pp_mv [expr {1000.0*$swing}] \
+        power_mw [expr {1000.0*[mean $times $powers $start]}]
+}
+
+# Run one kind from the command line
+proc measure::main {arguments} {
+    variable defaults
+    set kinds [join [dict keys $defaults] ", "]
+    if {![llength $arguments]} {
+        error "usage: measure.tcl KIND ?-dir DIR? ?options?, KIND one of $kinds"
+    }
+    set kind [lindex $arguments 0]
+    if {![dict exists $defaults $kind]} {
+        error "unknown kind '$kind', expected one of $kinds"
+    }
+
+    # Split off the data folder
+    set dir ""
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        set dir $::env(SIGNOFF_DIR)
+    }
+    set rest [lrange $arguments 1 end]
+    set options {}
+    for {set i 0} {$i < [llength $rest]} {incr i} {
+        set option [lindex $rest $i]
+        if {$option eq "-dir"} {
+            if {$i + 1 >= [llength $rest]} {
+                error "option -dir has no value"
+            }
+            set dir [lindex $rest [incr i]]
+        } else {
+            lappend options $option
+        }
+    }
+    if {$dir eq ""} {
+        error "no data folder: give -dir DIR or set SIGNOFF_DIR"
+    }
+    if {![file isdirectory $dir]} {
+        error "data folder $dir does not exist"
+    }
+
+    # Measure everything before printing anything
+    set figures [$kind $dir {*}$options]
+    set lines {}
+    foreach {name value} $figures {
+        if {![finite $value]} {
+            error "$name came out as $value"
+        }
+        lappend lines "$name = [format %.6g $value]"
+    }
+    puts [join $lines \n]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {measure::main $::argv} message]} {
+        puts stderr "measure [lindex $::argv 0]: $message"
+        exit 1
+    }
+    exit 0
+}

@@ -1,0 +1,18 @@
+* Pribal noise figure
+
+.include design/pribal.spice
+.include benches/fixture.spice
+xdut vdd 0 in ibias outp outn pribal
+vsupply supply 0 {vdd}
+vsource emf 0 dc 0 ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* differential output, referred to the source
+noise v(outp,outn) vsource dec 40 100meg 3g
+setplot noise1
+wrdata noise.dat inoise_spectrum
+.endc
+.end

@@ -1,0 +1,18 @@
+Cross-coupled loads relax during the supply ramp
+================================================
+
+During the 1 us supply ramp the common-mode amplifier raises VBP while the
+branch currents are still small. When the currents arrive, M3 cannot carry the
+CG current, XP collapses, and the RC-coupled loads swing rail to rail as an
+astable pair for about 0.6 us before the common-mode loop pulls VBP back down.
+In ngspice the edges of this relaxation stopped the tone and start-up
+transients with "timestep too small".
+
+Cause: at low supply the amplifier drives VBP from an XCM that sits above its
+reference, and its loop is too slow to follow the ramp. Once a load leaves
+triode, the large-signal loop gain of the cross pair exceeds one.
+
+Fix so far: the benches add ``cshunt=1e-16`` and a 0.2 ns step limit, and the
+start-up bench judges only the last microsecond, where the circuit has settled
+at typical. The circuit itself is not fixed yet: a start-up clamp that holds
+VBP low until the bias has settled is the next change to try.

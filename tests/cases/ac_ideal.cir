@@ -1,0 +1,23 @@
+Ideal outputs with gains 4 and -2 behind a 100 ohm input
+* source and pad
+vsrc emf 0 dc 0 ac 1
+rsrc emf src 50 noisy=0
+vsense src pad 0
+rbond pad in 10
+rload in 0 90
+
+* outputs
+eoutp outp 0 in 0 4
+eoutn outn 0 in 0 -2
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac lin 21 2e8 2.2e9
+let in = v(in)
+let pad = v(pad)
+let ipad = i(vsense)
+wrdata ac.dat in outp outn pad ipad
+.endc
+.end

@@ -1,0 +1,39 @@
+Amplifier y = a1 x + b3 x^3 - b5 x^5 that expands before it compresses
+.param a1=10 b3=1000 b5=3.8e5
+
+* source and matched input
+vemf emf 0 dc 0 sin(0 0.01 900e6)
+rsrc emf in 50 noisy=0
+rin in 0 50
+
+* outputs and common mode
+* Powers are written as products: ^ and pow() in a B source drop the sign
+* of a negative base.
+boutp outp 0 v = 0.9 + 0.5*(a1*v(in) + b3*v(in)*v(in)*v(in) - b5*v(in)*v(in)*v(in)*v(in)*v(in))
+boutn outn 0 v = 0.9 - 0.5*(a1*v(in) + b3*v(in)*v(in)*v(in) - b5*v(in)*v(in)*v(in)*v(in)*v(in))
+bxcm xcm 0 v = 0.5 - 20*v(in)*v(in)
+
+* Tight tolerances: Newton stops once a B source output is within reltol of
+* its DC level, an error that would swamp the millivolt nonlinear terms.
+.options reltol=1e-7 vntol=1e-12
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* one record per available power, listed in compression.idx
+set count = 0
+foreach pin -13 -13.25 -13.5 -13.75 -14 -14.25 -14.5 -14.75 -15 -16 -17 -18 -19 -20 -22 -24.7 -28 -32 -36 -40
+  let vpeak = sqrt(8*50*1e-3*10^($pin/10))
+  alter @vemf[sin] = [ 0 $&vpeak 900e6 ]
+  tran 5p 9n 0 5p
+  linearize outp outn emf xcm
+  wrdata power$count outp outn emf xcm
+  echo $pin power$count >> compression.idx
+  let count = $count + 1
+  set count = "$&count"
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,44 @@
+Two-pole loop, gain 100, poles 1 MHz and 100 MHz, positive feedback
+.param twopi=6.283185307179586
+.param p1=1e6 p2=100e6
+.param gm1=10m r1=1k c1={1/(twopi*p1*r1)}
+.param gm2={10/75} rdrive=100 rload=300
+.param cdrive={1/(twopi*p2*75)/3} cload={2/(twopi*p2*75)/3}
+
+* voltage injection
+gfirst x 0 b 0 {gm1}
+rfirst x 0 {r1}
+cfirst x 0 {c1}
+gdrive a 0 x 0 {gm2}
+rdrive a 0 {rdrive}
+cdrive a 0 {cdrive}
+vinj b a dc 0 ac 1
+rload b 0 {rload}
+cload b 0 {cload}
+
+* current injection
+gfirsti xi 0 bi 0 {gm1}
+rfirsti xi 0 {r1}
+cfirsti xi 0 {c1}
+gdrivei ai 0 xi 0 {gm2}
+rdrivei ai 0 {rdrive}
+cdrivei ai 0 {cdrive}
+iinj 0 joint dc 0 ac 1
+vsensea joint ai 0
+vsenseb joint bi 0
+rloadi bi 0 {rload}
+cloadi bi 0 {cload}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 50 1e4 1e10
+let va = v(a)
+let vb = v(b)
+let ia = i(vsensea)
+let ib = i(vsenseb)
+wrdata loop_v.dat va vb
+wrdata loop_i.dat ia ib
+.endc
+.end

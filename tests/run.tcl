@@ -1,0 +1,726 @@
+# Pribal measurement tests
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set measure_script [file join $root benches measure.tcl]
+set cases_dir [file join $root tests cases]
+set build_dir [file join $root build tests]
+set tclsh [info nameofexecutable]
+
+source $measure_script
+set measure::echo 0
+
+# Read the known misses
+set known_misses {}
+set misses_path [file join $root tests known_misses]
+if {[file isfile $misses_path]} {
+    set channel [open $misses_path r]
+    foreach line [split [read $channel] \n] {
+        set name [string trim [lindex [split $line #] 0]]
+        if {$name ne ""} {
+            lappend known_misses $name
+        }
+    }
+    close $channel
+}
+
+set passed 0
+set failed 0
+set unlisted 0
+set case_names {}
+
+# Report one case
+
+proc show {value} {
+    if {[string is double -strict $value]} {
+        return [format %.6g $value]
+    }
+    return $value
+}
+
+proc record {name ok measured expected tolerance {detail ""}} {
+    global passed failed unlisted known_misses case_names
+    if {$name in $case_names} {
+        error "case $name defined twice"
+    }
+    lappend case_names $name
+    if {$ok} {
+        incr passed
+        set status pass
+    } elseif {$name in $known_misses} {
+        incr failed
+        set status miss
+    } else {
+        incr failed
+        incr unlisted
+        set status FAIL
+    }
+    set line [format "%-4s  %-36s measured %-12s expected %-12s tolerance %s" \
+        $status $name [show $measured] [show $expected] [show $tolerance]]
+    if {$detail ne ""} {
+        append line "  ($detail)"
+    }
+    puts $line
+    flush stdout
+}
+
+proc brief {message} {
+    set message [string map [list \n " " $::build_dir/ ""] $message]
+    if {[string length $message] > 90} {
+        set message "[string range $message 0 86]..."
+    }
+    return $message
+}
+
+# Compare a case with its answer
+
+proc near {name tolerance expected body} {
+    if {[catch {uplevel #0 [list expr $expected]} expected]} {
+        record $name 0 - error $tolerance [brief $expected]
+        return
+    }
+    if {[catch {uplevel #0 $body} measured]} {
+        record $name 0 error $expected $tolerance [brief $measured]
+        return
+    }
+    record $name [expr {abs($measured - $expected) <= $tolerance}] $measured $expected $tolerance
+}
+
+proc below {name limit body} {
+    if {[catch {uplevel #0 $body} measured]} {
+        record $name 0 error "< $limit" - [brief $measured]
+        return
+    }
+    record $name [expr {$measured < $limit}] $measured "< $limit" -
+}
+
+proc fails {name body} {
+    if {[catch {uplevel #0 $body} message]} {
+        record $name 1 error error - [brief $message]
+    } else {
+        record $name 0 [show $message] error -
+    }
+}
+
+# Run each deck once in its own folder
+
+array set simulated {}
+
+proc simulate {deck {kit 0}} {
+    global cases_dir build_dir simulated env
+    set dir [file join $build_dir $deck]
+    if {[info exists simulated($deck)]} {
+        if {$simulated($deck) ne ""} {
+            error $simulated($deck)
+        }
+        return $dir
+    }
+    file delete -force $dir
+    file mkdir $dir
+
+    # Load the kit models from the run folder
+    if {$kit} {
+        if {![info exists env(PDK_ROOT)]} {
+            set simulated($deck) "PDK_ROOT is not set"
+            error $simulated($deck)
+        }
+        file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
+        set env(PDK) ihp-sg13g2
+    }
+
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b [file join $cases_dir $deck.cir] >& ngspice.log} message]
+    cd $here
+    if {$status} {
+        set simulated($deck) "ngspice failed on $deck.cir, see [file join $dir ngspice.log]"
+        error $simulated($deck)
+    }
+    set simulated($deck) ""
+    return $dir
+}
+
+# Measure each kind once per folder
+
+array set measured {}
+
+proc figures {kind deck args} {
+    global measured
+    set key [list $kind $deck {*}$args]
+    if {![info exists measured($key)]} {
+        set measured($key) [measure::$kind [simulate $deck] {*}$args]
+    }
+    return $measured($key)
+}
+
+proc figure {kind deck name args} {
+    dict get [figures $kind $deck {*}$args] $name
+}
+
+# Run measure.tcl as a command
+
+proc cli {args} {
+    global tclsh measure_script build_dir
+    file mkdir $build_dir
+    set out [file join $build_dir cli.out]
+    set err [file join $build_dir cli.err]
+    set code 0
+    if {[catch {exec $tclsh $measure_script {*}$args >$out 2>$err} message options]} {
+        set code -1
+        set error_code [dict get $options -errorcode]
+        if {[lindex $error_code 0] eq "CHILDSTATUS"} {
+            set code [lindex $error_code 2]
+        }
+    }
+    set channel [open $out r]
+    set stdout [read $channel]
+    close $channel
+    set channel [open $err r]
+    set stderr [read $channel]
+    close $channel
+    dict create code $code stdout $stdout stderr $stderr
+}
+
+# Expect a failure with nothing on stdout
+proc cli_fails {name arguments} {
+    if {[catch {uplevel #0 [list subst $arguments]} arguments]} {
+        record $name 0 error "exit 1" - [brief $arguments]
+        return
+    }
+    set result [cli {*}$arguments]
+    set lines [llength [regexp -all -inline -line {^.*\S.*$} [dict get $result stdout]]]
+    set ok [expr {[dict get $result code] != 0 && $lines == 0}]
+    record $name $ok "exit [dict get $result code]" "exit 1" - \
+        [brief "[string trim [dict get $result stderr]][expr {$lines ? ", $lines lines on stdout" : ""}]"]
+}
+
+# Expect the library figures, printed as name = number
+proc cli_prints {name expected arguments} {
+    if {[catch {
+        set expected [uplevel #0 $expected]
+        set arguments [uplevel #0 [list subst $arguments]]
+    } message]} {
+        record $name 0 error figures - [brief $message]
+        return
+    }
+    set result [cli {*}$arguments]
+    set lines [split [string trimright [dict get $result stdout] \n] \n]
+    set good 0
+    set problems {}
+    if {[dict get $result code] != 0} {
+        lappend problems "exit [dict get $result code]: [string trim [dict get $result stderr]]"
+    }
+    foreach line $lines {figure value} $expected {
+        if {![regexp {^([a-z0-9_]+) = (\S+)$} $line -> printed number] || ![measure::number $number]} {
+            lappend problems "bad line '$line'"
+        } elseif {$printed ne $figure} {
+            lappend problems "$printed where $figure expected"
+        } elseif {abs($number - $value) > 1e-5*max(abs($value), 1e-3)} {
+            lappend problems "$figure = $number, library gives $value"
+        } else {
+            incr good
+        }
+    }
+    set count [expr {[llength $expected]/2}]
+    record $name [expr {$good == $count && ![llength $problems]}] \
+        "$good lines" "$count lines" 1e-5 [brief [join $problems "; "]]
+}
+
+# Break copies of good data
+
+proc variant {name deck} {
+    global build_dir
+    set source [simulate $deck]
+    set dir [file join $build_dir $name]
+    file delete -force $dir
+    file mkdir $dir
+    foreach path [glob -nocomplain -directory $source *] {
+        if {[file tail $path] ni {ngspice.log .spiceinit}} {
+            file copy $path $dir
+        }
+    }
+    return $dir
+}
+
+proc read_rows {path} {
+    set channel [open $path r]
+    set rows {}
+    foreach line [split [read $channel] \n] {
+        if {[string trim $line] ne ""} {
+            lappend rows [regexp -all -inline {\S+} $line]
+        }
+    }
+    close $channel
+    return $rows
+}
+
+proc write_rows {path rows} {
+    set channel [open $path w]
+    foreach row $rows {
+        puts $channel " [join $row {  }]"
+    }
+    close $channel
+}
+
+proc rename_vector {path old new} {
+    set rows [read_rows $path]
+    set header [lmap name [lindex $rows 0] {expr {$name eq $old ? $new : $name}}]
+    write_rows $path [lreplace $rows 0 0 $header]
+}
+
+proc drop_vector {path name} {
+    set rows [read_rows $path]
+    set keep [lsearch -all -not -exact [lindex $rows 0] $name]
+    write_rows $path [lmap row $rows {lmap i $keep {lindex $row $i}}]
+}
+
+# Replace one digit of the third data row with a letter
+proc garble {path} {
+    set rows [read_rows $path]
+    set token [lindex $rows 3 1]
+    lset rows 3 1 [string replace $token 3 3 O]
+    write_rows $path $rows
+}
+
+proc drop_column {path column} {
+    write_rows $path [lmap row [read_rows $path] {lreplace $row $column $column}]
+}
+
+proc drop_row {path row} {
+    write_rows $path [lreplace [read_rows $path] $row $row]
+}
+
+proc zero_vector {path name} {
+    set rows [read_rows $path]
+    set column [lsearch -exact [lindex $rows 0] $name]
+    set zeroed [list [lindex $rows 0]]
+    foreach row [lrange $rows 1 end] {
+        lappend zeroed [lreplace $row $column $column 0]
+    }
+    write_rows $path $zeroed
+}
+
+proc drop_last_field {path} {
+    set rows [read_rows $path]
+    lset rows end [lrange [lindex $rows end] 0 end-1]
+    write_rows $path $rows
+}
+
+proc keep_rows {path condition} {
+    set rows [read_rows $path]
+    set kept [list [lindex $rows 0]]
+    foreach row [lrange $rows 1 end] {
+        set x [lindex $row 0]
+        if $condition {
+            lappend kept $row
+        }
+    }
+    write_rows $path $kept
+}
+
+proc replace_field {path row column value} {
+    set rows [read_rows $path]
+    lset rows $row $column $value
+    write_rows $path $rows
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Index of a compression run, sorted by power
+proc index_entries {dir} {
+    lsort -real -index 0 [read_rows [file join $dir compression.idx]]
+}
+
+proc write_index {dir entries} {
+    write_text [file join $dir compression.idx] [join [lmap entry $entries {join $entry " "}] \n]\n
+}
+
+# Work out the answers
+
+set pi [expr {acos(-1.0)}]
+set k_boltzmann 1.380649e-23
+
+proc db20 {x} {
+    expr {20.0*log10($x)}
+}
+
+# Divide and measure {re im} pairs apart from the code under test
+proc divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br*$br + $bi*$bi}]
+    list [expr {($ar*$br + $ai*$bi)/$norm}] [expr {($ai*$br - $ar*$bi)/$norm}]
+}
+
+proc magnitude {a} {
+    expr {hypot([lindex $a 0], [lindex $a 1])}
+}
+
+# Differential gain 10 behind a 1k 0.2p lowpass or highpass
+proc lowpass_db {f} {
+    set x [expr {$f*2.0*$::pi*1e3*0.2e-12}]
+    expr {20.0 - 10.0*log10(1.0 + $x*$x)}
+}
+
+proc highpass_db {f} {
+    set x [expr {$f*2.0*$::pi*1e3*0.2e-12}]
+    expr {20.0 + 10.0*log10($x*$x/(1.0 + $x*$x))}
+}
+
+# Phase of the 30 ps allpass, and gain of 4 times it against -2
+proc allpass_degrees {f} {
+    expr {2.0*atan(2.0*$::pi*$f*30e-12)*180.0/$::pi}
+}
+
+proc allpass_gain_db {f} {
+    set theta [expr {[allpass_degrees $f]*$::pi/180.0}]
+    expr {10.0*log10(20.0 + 16.0*cos($theta))}
+}
+
+# Available power to peak input swing across the matched 50 ohm
+proc swing_squared {dbm} {
+    expr {2.0*50.0*1e-3*pow(10.0, $dbm/10.0)}
+}
+
+proc watts {dbm} {
+    expr {1e-3*pow(10.0, $dbm/10.0)}
+}
+
+# Power where the cubic gain a1 - 3/4 a3 X^2 falls 1 dB below its value at reference
+proc cubic_p1db {a1 a3 reference} {
+    set start [expr {$a1 - 0.75*$a3*[swing_squared $reference]}]
+    set squared [expr {($a1 - pow(10.0, -0.05)*$start)/(0.75*$a3)}]
+    expr {10.0*log10($squared/(2.0*50.0*1e-3))}
+}
+
+# Gain of a1 x + b3 x^3 - b5 x^5 at the fundamental, relative to a1
+proc quintic_gain {dbm} {
+    set squared [swing_squared $dbm]
+    expr {1.0 + 0.75*1000.0/10.0*$squared - 0.625*3.8e5/10.0*$squared*$squared}
+}
+
+proc quintic_expansion {powers} {
+    set reference [quintic_gain [tcl::mathfunc::min {*}$powers]]
+    set most 0.0
+    foreach power $powers {
+        set most [expr {max($most, [db20 [expr {[quintic_gain $power]/$reference}]])}]
+    }
+    return $most
+}
+
+proc quintic_p1db {powers} {
+    set target [expr {[quintic_gain [tcl::mathfunc::min {*}$powers]]*pow(10.0, -0.05)}]
+    set low -18.0
+    set high 0.0
+    for {set i 0} {$i < 100} {incr i} {
+        set middle [expr {0.5*($low + $high)}]
+        if {[quintic_gain $middle] > $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc index_powers {deck} {
+    lmap entry [index_entries [simulate $deck]] {lindex $entry 0}
+}
+
+# Return ratio of one transconductor into 100 || 1p and 300 || 2p
+proc single_loop {f sign} {
+    set omega [expr {2.0*$::pi*$f}]
+    divide [list [expr {$sign*10e-3}] 0.0] [list [expr {1.0/100 + 1.0/300}] [expr {$omega*3e-12}]]
+}
+
+# Return ratio A/((1 + s/p1)(1 + s/p2)...)
+proc poles_loop {f gain poles} {
+    set ratio [list $gain 0.0]
+    foreach pole $poles {
+        set ratio [divide $ratio [list 1.0 [expr {$f/$pole}]]]
+    }
+    return $ratio
+}
+
+# |T| at 900 MHz, linear between the points 10^(4 + k/50) of a dec 50 sweep from 10 kHz
+proc dec_grid_900m {gain poles} {
+    set below [expr {pow(10.0, 4.0 + 247/50.0)}]
+    set above [expr {pow(10.0, 4.0 + 248/50.0)}]
+    set low [magnitude [poles_loop $below $gain $poles]]
+    set high [magnitude [poles_loop $above $gain $poles]]
+    expr {$low + ($high - $low)*(9e8 - $below)/($above - $below)}
+}
+
+# Phase margin and unity frequency of A/((1 + s/p1)...), by bisection
+proc poles_margin {gain poles sign} {
+    set low 1.0
+    set high 1e12
+    for {set i 0} {$i < 200} {incr i} {
+        set f [expr {sqrt($low*$high)}]
+        if {[magnitude [poles_loop $f $gain $poles]] > 1.0} {
+            set low $f
+        } else {
+            set high $f
+        }
+    }
+    set phase [expr {$sign > 0 ? 0.0 : -180.0}]
+    foreach pole $poles {
+        set phase [expr {$phase - atan($f/$pole)*180.0/$::pi}]
+    }
+    list [expr {180.0 + $phase}] [expr {$f/1e6}]
+}
+
+# Worst relative error of the measured return ratio against the analytic one
+proc ratio_error {deck analytic} {
+    lassign [measure::loop_ratio [simulate $deck]] freqs ratios
+    set worst 0.0
+    foreach f $freqs ratio $ratios {
+        set expected [{*}$analytic $f]
+        lassign $ratio re im
+        lassign $expected expected_re expected_im
+        set difference [list [expr {$re - $expected_re}] [expr {$im - $expected_im}]]
+        set error [expr {[magnitude $difference]/[magnitude $expected]}]
+        set worst [expr {max($worst, $error)}]
+    }
+    return $worst
+}
+
+# Real part of the return ratio at the lowest frequency
+proc low_ratio {deck} {
+    lassign [measure::loop_ratio [simulate $deck]] freqs ratios
+    lindex $ratios 0 0
+}
+
+# Output noise of the rppd over 4kTR, worst point of the sweep
+proc rppd_ratio {} {
+    set dir [simulate rppd_noise 1]
+    set sweep [measure::read_data [file join $dir dc.dat]]
+    set currents [dict get $sweep scale]
+    set volts [measure::vector $sweep va real]
+    set resistance [expr {([lindex $volts 1] - [lindex $volts 0])/([lindex $currents 1] - [lindex $currents 0])}]
+    set thermal [expr {4.0*$::k_boltzmann*(85.0 + 273.15)*$resistance}]
+    set noise [measure::read_data [file join $dir noise.dat]]
+    set worst 1.0
+    foreach density [measure::vector $noise onoise_spectrum real] {
+        set ratio [expr {$density*$density/$thermal}]
+        if {abs($ratio - 1.0) > abs($worst - 1.0)} {
+            set worst $ratio
+        }
+    }
+    return $worst
+}
+
+# Real part of S11 at the lowest frequency
+proc s11_real {deck} {
+    lassign [measure::s11_curve [simulate $deck]] freqs reflections
+    lindex $reflections 0 0
+}
+
+# Count the lower-bound notes of a compression run
+proc lower_bound_notes {dir} {
+    set measure::notes {}
+    measure::compression $dir
+    llength [lsearch -all $measure::notes "*lower bound*"]
+}
+
+file mkdir $build_dir
+puts "measurement tests, runs in $build_dir"
+
+# Noise figure
+
+foreach deck {nf_term_25c nf_term_85c} {
+    near $deck.nf_max_db 0.002 {10.0*log10(2.0)} [list figure noise $deck nf_max_db]
+    near $deck.nf_900m_db 0.002 {10.0*log10(2.0)} [list figure noise $deck nf_900m_db]
+}
+foreach deck {nf_pad_25c nf_pad_85c} {
+    near $deck.nf_max_db 0.002 {10.0*log10(4.0)} [list figure noise $deck nf_max_db]
+    near $deck.nf_900m_db 0.002 {10.0*log10(4.0)} [list figure noise $deck nf_900m_db]
+}
+near nf_term_25c.rs_100 0.002 {10.0*log10(1.5)} {figure noise nf_term_25c nf_max_db -rs 100}
+near rppd_noise.thermal 0.01 1.0 {rppd_ratio}
+
+# Gain, match, balance
+
+near ac_ideal.gain_min_db 1e-4 {[db20 6.0]} {figure ac ac_ideal gain_min_db}
+near ac_ideal.gain_900m_db 1e-4 {[db20 6.0]} {figure ac ac_ideal gain_900m_db}
+near ac_ideal.s11_max_db 1e-4 {[db20 [expr {1.0/3.0}]]} {figure ac ac_ideal s11_max_db}
+near ac_ideal.s11_real 1e-6 {1.0/3.0} {s11_real ac_ideal}
+near ac_ideal.imbalance_max_db 1e-4 {[db20 2.0]} {figure ac ac_ideal imbalance_max_db}
+near ac_ideal.phase_error_max_deg 1e-6 0.0 {figure ac ac_ideal phase_error_max_deg}
+below ac_ideal.z0_100 -100.0 {figure ac ac_ideal s11_max_db -z0 100}
+near ac_swap.gain_min_db 1e-4 {[db20 6.0]} {figure ac ac_swap gain_min_db}
+near ac_swap.s11_max_db 1e-4 {[db20 [expr {1.0/3.0}]]} {figure ac ac_swap s11_max_db}
+near ac_swap.s11_real 1e-6 {-1.0/3.0} {s11_real ac_swap}
+near ac_swap.z0_100 1e-4 {[db20 0.6]} {figure ac ac_swap s11_max_db -z0 100}
+near ac_swap.imbalance_max_db 1e-4 {[db20 2.0]} {figure ac ac_swap imbalance_max_db}
+below ac_matched.s11_max_db -40.0 {figure ac ac_matched s11_max_db}
+
+# Worst of band
+
+near lowpass_on.gain_min_db 1e-3 {[lowpass_db 1.4e9]} {figure ac lowpass_on gain_min_db}
+near lowpass_off.gain_min_db 1e-3 {0.5*([lowpass_db 1.3e9] + [lowpass_db 1.5e9])} {figure ac lowpass_off gain_min_db}
+near lowpass_on.gain_900m_db 1e-3 {[lowpass_db 0.9e9]} {figure ac lowpass_on gain_900m_db}
+near lowpass_off.gain_900m_db 1e-3 {[lowpass_db 0.9e9]} {figure ac lowpass_off gain_900m_db}
+near highpass_on.gain_min_db 1e-3 {[highpass_db 0.4e9]} {figure ac highpass_on gain_min_db}
+near highpass_off.gain_min_db 1e-3 {0.5*([highpass_db 0.3e9] + [highpass_db 0.5e9])} {figure ac highpass_off gain_min_db}
+near phase_lag.phase_error_max_deg 1e-3 {[allpass_degrees 1.4e9]} {figure ac phase_lag phase_error_max_deg}
+near phase_lag.gain_min_db 1e-3 {[allpass_gain_db 1.4e9]} {figure ac phase_lag gain_min_db}
+near phase_lag.imbalance_max_db 1e-4 {[db20 2.0]} {figure ac phase_lag imbalance_max_db}
+near phase_lead.phase_error_max_deg 1e-3 {0.5*([allpass_degrees 1.3e9] + [allpass_degrees 1.5e9])} {figure ac phase_lead phase_error_max_deg}
+near phase_lead.gain_min_db 1e-3 {0.5*([allpass_gain_db 1.3e9] + [allpass_gain_db 1.5e9])} {figure ac phase_lead gain_min_db}
+
+# Tone gain
+
+near tone_ideal.gain_db 0.002 {[db20 6.0]} {figure tone tone_ideal gain_db}
+near tone_two.gain_db 0.002 {[db20 6.0]} {figure tone tone_two gain_db}
+near tone_two.gain_db_450m 0.002 {[db20 2.0]} {figure tone tone_two gain_db -freq 450e6}
+
+# Compression
+
+near comp_cubic.p1db_dbm 0.02 {[cubic_p1db 10.0 400.0 -40.0]} {figure compression comp_cubic p1db_dbm}
+near comp_cubic.expansion_max_db 1e-4 0.0 {figure compression comp_cubic expansion_max_db}
+near comp_cubic.xcm_shift_mv 0.005 {1e6*([watts -25.0] - [watts -40.0])} {figure compression comp_cubic xcm_shift_mv}
+near comp_expand.expansion_max_db 0.002 {[quintic_expansion [index_powers comp_expand]]} {figure compression comp_expand expansion_max_db}
+near comp_expand.p1db_dbm 0.01 {[quintic_p1db [index_powers comp_expand]]} {figure compression comp_expand p1db_dbm}
+near comp_expand.xcm_shift_mv 0.005 {-1e6*([watts -24.7] - [watts -40.0])} {figure compression comp_expand xcm_shift_mv}
+near comp_cubic_low.p1db_dbm 1e-9 -21.0 {
+    set dir [variant comp_cubic_low comp_cubic]
+    write_index $dir [lmap entry [index_entries $dir] {
+        if {[lindex $entry 0] > -20.0} continue
+        set entry
+    }]
+    dict get [measure::compression $dir] p1db_dbm
+}
+near comp_cubic_low.lower_bound_note 0 1 {lower_bound_notes [file join $build_dir comp_cubic_low]}
+
+# Loop gain
+
+near loop_neg.loop_gain_max 1e-4 {[magnitude [single_loop 1e6 1]]} {figure loopgain loop_neg loop_gain_max}
+near loop_neg.loop_gain_900m 1e-4 {[magnitude [single_loop 9e8 1]]} {figure loopgain loop_neg loop_gain_900m}
+near loop_neg.low_real 1e-4 0.75 {low_ratio loop_neg}
+near loop_neg.return_ratio 1e-4 0.0 {ratio_error loop_neg {apply {f {single_loop $f 1}}}}
+near loop_pos.loop_gain_max 1e-4 {[magnitude [single_loop 1e6 -1]]} {figure loopgain loop_pos loop_gain_max}
+near loop_pos.low_real 1e-4 -0.75 {low_ratio loop_pos}
+near loop_pos.return_ratio 1e-4 0.0 {ratio_error loop_pos {apply {f {single_loop $f -1}}}}
+fails loop_neg.cmloop_below_unity {figures cmloop loop_neg}
+
+near loop_2pole.phase_margin_deg 0.05 {[lindex [poles_margin 100.0 {1e6 1e8} 1] 0]} {figure cmloop loop_2pole phase_margin_deg}
+near loop_2pole.unity_mhz 0.08 {[lindex [poles_margin 100.0 {1e6 1e8} 1] 1]} {figure cmloop loop_2pole unity_mhz}
+near loop_2pole.loop_gain_dc_db 1e-3 {[db20 [magnitude [poles_loop 1e4 100.0 {1e6 1e8}]]]} {figure cmloop loop_2pole loop_gain_dc_db}
+near loop_2pole.loop_gain_900m 2e-6 {[dec_grid_900m 100.0 {1e6 1e8}]} {figure loopgain loop_2pole loop_gain_900m}
+near loop_2pole.loop_gain_max 1e-3 {[magnitude [poles_loop 1e6 100.0 {1e6 1e8}]]} {figure loopgain loop_2pole loop_gain_max}
+near loop_2pole.return_ratio 1e-4 0.0 {ratio_error loop_2pole {apply {f {poles_loop $f 100.0 {1e6 1e8}}}}}
+near loop_2pole_pos.phase_margin_deg 0.05 {[lindex [poles_margin 100.0 {1e6 1e8} -1] 0]} {figure cmloop loop_2pole_pos phase_margin_deg}
+near loop_2pole_pos.return_ratio 1e-4 0.0 {ratio_error loop_2pole_pos {apply {f {poles_loop $f -100.0 {1e6 1e8}}}}}
+near loop_3pole.phase_margin_deg 0.05 {[lindex [poles_margin 1000.0 {1e6 1e8 3e7} 1] 0]} {figure cmloop loop_3pole phase_margin_deg}
+near loop_3pole.unity_mhz 0.15 {[lindex [poles_margin 1000.0 {1e6 1e8 3e7} 1] 1]} {figure cmloop loop_3pole unity_mhz}
+
+# Supply ramp
+
+near startup_pwl.quiet_pp_mv 1e-4 6.0 {figure startup startup_pwl quiet_pp_mv}
+near startup_pwl.power_mw 1e-4 {1.2*(1.2 + 5.0 + 0.1)} {figure startup startup_pwl power_mw}
+near startup_pwl.window_pp_mv 1e-4 {1000.0*(0.01*(2.1 - 2.0463)/0.2 + 0.001)} {
+    figure startup startup_pwl quiet_pp_mv -window 0.9537e-6
+}
+near startup_pwl.window_power_mw 1e-4 {1.2*(1.2 + 0.5*(3.0 + 2.0*(2.0463 - 1.5) + 6.0) + 0.1/0.9537)} {
+    figure startup startup_pwl power_mw -window 0.9537e-6
+}
+
+# Command line output
+
+cli_prints cli.ac {figures ac ac_ideal} {ac -dir [simulate ac_ideal]}
+cli_prints cli.noise {figures noise nf_pad_85c} {noise -dir [simulate nf_pad_85c]}
+cli_prints cli.noise_rs {figures noise nf_term_25c -rs 100} {noise -rs 100 -dir [simulate nf_term_25c]}
+cli_prints cli.tone {figures tone tone_two -freq 450e6} {tone -dir [simulate tone_two] -freq 450e6}
+cli_prints cli.compression {figures compression comp_expand} {compression -dir [simulate comp_expand]}
+cli_prints cli.loopgain {figures loopgain loop_2pole} {loopgain -dir [simulate loop_2pole]}
+cli_prints cli.loopgain_band {figures loopgain loop_2pole -fmin 2e6 -fmax 5e9} {loopgain -dir [simulate loop_2pole] -fmin 2e6 -fmax 5e9}
+cli_prints cli.cmloop {figures cmloop loop_3pole} {cmloop -dir [simulate loop_3pole]}
+cli_prints cli.startup {figures startup startup_pwl -window 0.9537e-6} {startup -window 0.9537e-6 -dir [simulate startup_pwl]}
+set env(SIGNOFF_DIR) [file join $build_dir startup_pwl]
+cli_prints cli.signoff_dir {figures startup startup_pwl} {startup}
+unset env(SIGNOFF_DIR)
+
+# Bad command lines
+# The caller's SIGNOFF_DIR must not stand in for a missing -dir.
+unset -nocomplain env(SIGNOFF_DIR)
+
+cli_fails cli.no_kind {}
+cli_fails cli.unknown_kind {gain -dir [simulate ac_ideal]}
+cli_fails cli.no_dir {ac}
+cli_fails cli.missing_dir {ac -dir [file join $build_dir nowhere]}
+cli_fails cli.dir_without_value {ac -dir}
+cli_fails cli.foreign_option {ac -dir [simulate ac_ideal] -freq 900e6}
+cli_fails cli.option_without_value {ac -dir [simulate ac_ideal] -z0}
+cli_fails cli.option_not_number {noise -dir [simulate nf_term_25c] -rs fifty}
+cli_fails cli.option_negative {noise -dir [simulate nf_term_25c] -rs -50}
+
+# Bad small-signal data
+
+cli_fails ac.missing_file {ac -dir [file mkdir [file join $build_dir ac_empty]; file join $build_dir ac_empty]}
+cli_fails ac.missing_vector {ac -dir [set dir [variant ac_missing_vector ac_ideal]; rename_vector $dir/ac.dat ipad current; set dir]}
+cli_fails ac.real_vector {ac -dir [set dir [variant ac_real_vector ac_ideal]; drop_column $dir/ac.dat 2; set dir]}
+cli_fails ac.garbled_number {ac -dir [set dir [variant ac_garbled ac_ideal]; garble $dir/ac.dat; set dir]}
+cli_fails ac.short_row {ac -dir [set dir [variant ac_short_row ac_ideal]; drop_last_field $dir/ac.dat; set dir]}
+cli_fails ac.header_only {ac -dir [set dir [variant ac_header_only ac_ideal]; keep_rows $dir/ac.dat {0}; set dir]}
+cli_fails ac.one_row {ac -dir [set dir [variant ac_one_row ac_ideal]; keep_rows $dir/ac.dat {$x == 9e8}; set dir]}
+cli_fails ac.band_not_covered {ac -dir [set dir [variant ac_narrow ac_ideal]; keep_rows $dir/ac.dat {$x <= 1.2e9}; set dir]}
+cli_fails ac.band_start_missing {ac -dir [set dir [variant ac_late ac_ideal]; keep_rows $dir/ac.dat {$x >= 5e8}; set dir]}
+cli_fails ac.out_of_range {ac -dir [set dir [variant ac_huge ac_ideal]; replace_field $dir/ac.dat 2 3 1e999; set dir]}
+cli_fails ac.dead_input {ac -dir [set dir [variant ac_dead_input ac_ideal]; replace_field $dir/ac.dat 5 1 0; set dir]}
+cli_fails ac.no_header {ac -dir [set dir [variant ac_no_header ac_ideal]; drop_row $dir/ac.dat 0; set dir]}
+
+# Bad noise data
+
+cli_fails noise.missing_file {noise -dir [file mkdir [file join $build_dir noise_empty]; file join $build_dir noise_empty]}
+cli_fails noise.missing_vector {noise -dir [set dir [variant noise_missing_vector nf_term_25c]; rename_vector $dir/noise.dat inoise_spectrum onoise_spectrum; set dir]}
+cli_fails noise.garbled_number {noise -dir [set dir [variant noise_garbled nf_term_25c]; garble $dir/noise.dat; set dir]}
+cli_fails noise.band_not_covered {noise -dir [set dir [variant noise_narrow nf_term_25c]; keep_rows $dir/noise.dat {$x < 1.3e9}; set dir]}
+cli_fails noise.negative_density {noise -dir [set dir [variant noise_negative nf_term_25c]; replace_field $dir/noise.dat 4 1 -8.9e-10; set dir]}
+
+# Bad tone data
+
+cli_fails tone.missing_file {tone -dir [file mkdir [file join $build_dir tone_empty]; file join $build_dir tone_empty]}
+cli_fails tone.missing_vector {tone -dir [set dir [variant tone_missing_vector tone_ideal]; drop_vector $dir/tone.dat in; set dir]}
+cli_fails tone.garbled_number {tone -dir [set dir [variant tone_garbled tone_ideal]; garble $dir/tone.dat; set dir]}
+cli_fails tone.short_row {tone -dir [set dir [variant tone_short_row tone_ideal]; drop_last_field $dir/tone.dat; set dir]}
+cli_fails tone.three_periods {tone -dir [set dir [variant tone_three_periods tone_ideal]; keep_rows $dir/tone.dat {$x <= 3.9e-9}; set dir]}
+cli_fails tone.uneven_grid {tone -dir [set dir [variant tone_uneven tone_ideal]; drop_row $dir/tone.dat 800; set dir]}
+cli_fails tone.no_input_tone {tone -dir [set dir [variant tone_no_input tone_ideal]; zero_vector $dir/tone.dat in; set dir]}
+
+# Bad compression data
+
+cli_fails compression.missing_index {compression -dir [set dir [variant comp_no_index comp_cubic]; file delete $dir/compression.idx; set dir]}
+cli_fails compression.missing_record {compression -dir [set dir [variant comp_no_record comp_cubic]; file delete $dir/power3; set dir]}
+cli_fails compression.garbled_index {compression -dir [set dir [variant comp_bad_index comp_cubic]; write_text $dir/compression.idx "-40 dBm power0\n-30 power2\n"; set dir]}
+cli_fails compression.duplicate_power {compression -dir [set dir [variant comp_duplicate comp_cubic]; write_index $dir [linsert [index_entries $dir] 0 {-25 power0}]; set dir]}
+cli_fails compression.one_power {compression -dir [set dir [variant comp_one comp_cubic]; write_index $dir {{-25 power4}}; set dir]}
+cli_fails compression.no_minus_25 {compression -dir [set dir [variant comp_no_25 comp_cubic]; write_index $dir [lsearch -all -inline -not -index 0 [index_entries $dir] -25]; set dir]}
+cli_fails compression.missing_vector {compression -dir [set dir [variant comp_missing_vector comp_cubic]; drop_vector $dir/power7 xcm; set dir]}
+cli_fails compression.garbled_number {compression -dir [set dir [variant comp_garbled comp_cubic]; garble $dir/power12; set dir]}
+cli_fails compression.three_periods {compression -dir [set dir [variant comp_three_periods comp_cubic]; keep_rows $dir/power0 {$x <= 3.9e-9}; set dir]}
+
+# Bad loop data
+
+cli_fails loopgain.missing_file {loopgain -dir [set dir [variant loop_no_current loop_2pole]; file delete $dir/loop_i.dat; set dir]}
+cli_fails loopgain.missing_vector {loopgain -dir [set dir [variant loop_missing_vector loop_2pole]; rename_vector $dir/loop_v.dat vb vc; set dir]}
+cli_fails loopgain.garbled_number {loopgain -dir [set dir [variant loop_garbled loop_2pole]; garble $dir/loop_i.dat; set dir]}
+cli_fails loopgain.grids_differ {loopgain -dir [set dir [variant loop_grids loop_2pole]; drop_row $dir/loop_i.dat 10; set dir]}
+cli_fails loopgain.band_not_covered {loopgain -dir [set dir [variant loop_narrow loop_2pole]; keep_rows $dir/loop_v.dat {$x < 5e9}; keep_rows $dir/loop_i.dat {$x < 5e9}; set dir]}
+cli_fails cmloop.missing_file {cmloop -dir [set dir [variant cmloop_no_voltage loop_2pole]; file delete $dir/loop_v.dat; set dir]}
+cli_fails cmloop.missing_vector {cmloop -dir [set dir [variant cmloop_missing_vector loop_2pole]; rename_vector $dir/loop_i.dat ia ix; set dir]}
+cli_fails cmloop.garbled_number {cmloop -dir [set dir [variant cmloop_garbled loop_2pole]; garble $dir/loop_v.dat; set dir]}
+cli_fails cmloop.below_unity {cmloop -dir [simulate loop_neg]}
+
+# Bad startup data
+
+cli_fails startup.missing_file {startup -dir [file mkdir [file join $build_dir startup_empty]; file join $build_dir startup_empty]}
+cli_fails startup.missing_vector {startup -dir [set dir [variant startup_missing_vector startup_pwl]; drop_vector $dir/startup.dat isupply; set dir]}
+cli_fails startup.garbled_number {startup -dir [set dir [variant startup_garbled startup_pwl]; garble $dir/startup.dat; set dir]}
+cli_fails startup.window_too_long {startup -dir [simulate startup_pwl] -window 5e-6}
+
+puts "$passed passed, $failed failed"
+exit [expr {$unlisted ? 1 : 0}]
