@@ -135,13 +135,13 @@ C {lab_pin.sym} 1300 510 0 1 {name=l77 lab=DN}
 C {lab_pin.sym} 1260 480 0 0 {name=l78 lab=DB}
 C {lab_pin.sym} 1300 450 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} 1300 480 0 1 {name=l80 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 590 0 0 {name=ND l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 590 0 0 {name=ND l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 560 0 1 {name=l81 lab=DN}
 C {lab_pin.sym} 1260 590 0 0 {name=l82 lab=DN}
 C {lab_pin.sym} 1300 620 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 1300 590 0 1 {name=l84 lab=VSS}
-T {output mirror lets VBP reach 0.1 V} 1390 570 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 700 0 0 {name=NE l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output mirror, wide for a low Vdsat, lets VBP reach 0.1 V} 1390 570 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 700 0 0 {name=NE l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 670 0 1 {name=l85 lab=VBP}
 C {lab_pin.sym} 1260 700 0 0 {name=l86 lab=DN}
 C {lab_pin.sym} 1300 730 0 1 {name=l87 lab=VSS}

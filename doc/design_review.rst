@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, and again later from the
 specification alone. Each row is a failing case worked by hand, what it would
 break, what the design does about it, and where this project checks it. Rows
-13 to 15 come from the second reading. A check named here as a row of
+11 to 13 come from the second reading. A check named here as a row of
 ``signoff/pribal.toml`` runs in CI at every corner; a check still open is on
 ``signoff/pending``.
 
@@ -85,14 +85,14 @@ break, what the design does about it, and where this project checks it. Rows
      - Replaced by swapped common-mode amplifier inputs, caught by the start-up
        transient.
      - not built yet; listed on ``signoff/pending``
-   * - 13
+   * - 11
      - A five-transistor common-mode amplifier with inputs near VDD cannot pull
        VBP down to 0.25 V at slow_cold.
      - breaks loop gain
      - The amplifier is a current-mirror OTA with an NMOS output mirror, so
        VBP reaches about 0.1 V.
      - ``vbp_v`` printed by the startup bench; ``cm_loop`` row
-   * - 14
+   * - 12
      - Extraction drops ``rfmode``, so the extracted core loses gate
        resistance and its noise reads low.
      - wrong figure after layout
@@ -100,7 +100,7 @@ break, what the design does about it, and where this project checks it. Rows
        extracted netlist, and the noise bench must refuse a netlist without
        it.
      - not built yet; listed on ``signoff/pending``
-   * - 15
+   * - 13
      - P1dB taken from the gain over V(IN) hides compression at the input,
        because the input resistance moves as the stage compresses.
      - wrong P1dB
