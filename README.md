@@ -35,13 +35,33 @@ drop at 0.25 V, and source followers drive the mixer.
 ## Results
 
 Every figure below comes from the schematic (the xschem netlists with
-estimated wire loads), simulated by `signoff` on the run named in the last
-column. The specification's limits are in `signoff/pribal.limits.toml`.
+estimated wire loads), not from a layout, which is not drawn yet. The
+specification's limits are in `signoff/pribal.limits.toml`.
 
-RESULTS_TABLE
+The table gives the worst value at each corner from `signoff run signoff/pribal.toml`,
+run on 2026-12-23 on the schematic. The corners are typ (tt, 1.2 V, 25 C), slow_hot
+(ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast_cold (ff, 1.32 V, -20 C).
+"No value" means that ngspice stopped on a timestep before the bench could measure.
 
-Figures not yet met are listed, with their values and reasons, in
-`signoff/pending`, which CI prints.
+| Row | Specification | typ | slow_hot | slow_cold | fast_cold | Status |
+|---|---|---|---|---|---|---|
+| Tone gain after supply ramp, 900 MHz | at least 15 dB | 19.5 | 10.9 | no value | 19.3 | met at typ and fast_cold |
+| Gain, 400 MHz to 1.4 GHz, lowest | at least 15 dB | 16.5 | 17.7 | 18.7 | 16.6 | met |
+| Noise figure, highest in band | at most 4.5 dB | 7.12 | 7.55 | 6.27 | 6.85 | missed |
+| S11, highest in band | at most -8 dB | -8.86 | -5.06 | -4.84 | -11.3 | missed at the slow corners |
+| Input P1dB at 900 MHz | at least -25 dBm | -23.9 | -12 (sweep end, 12.3 dB expansion) | -37.3 | -25.8 | met at typ, missed at slow_cold and fast_cold |
+| Imbalance, mean plus 3 sigma of 30 samples | at most 1.5 dB | 1.95 | 4.09 | 3.85 | 2.81 | missed |
+| DF loop gain, mean plus 3 sigma of 30 samples | at most 0.8 | 0.754 | 2.99 | 2.66 | 0.706 | missed at the slow corners |
+| Common-mode loop phase margin | at least 45 deg | 93.0 | 164 | 138 | 90.1 | met |
+| Output peak-to-peak after the ramp | at most 5 mV | 0.39 | 1273 | no value | 0.07 | missed at the slow corners |
+| Total power | at most 12 mW at typ | 10.6 |  |  |  | met |
+
+The first circuit works at typical and fast_cold. At the slow corners the
+triode loads are too narrow, VBP reaches its floor, the cross-coupled loop
+gain passes one and the loads relax as an astable pair, so most rows fail
+there. Figures not yet met are listed, with their values and reasons, in
+`signoff/pending`, which CI prints, and the notes in `doc/failures/` give
+their causes.
 
 ## Ports
 
