@@ -114,6 +114,7 @@ C {lab_pin.sym} 1300 10 0 1 {name=l61 lab=DB}
 C {lab_pin.sym} 1260 40 0 0 {name=l62 lab=REF}
 C {lab_pin.sym} 1300 70 0 1 {name=l63 lab=TAIL}
 C {lab_pin.sym} 1300 40 0 1 {name=l64 lab=VSS}
+T {as MA} 1390 20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 150 0 0 {name=PA l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 180 0 1 {name=l65 lab=DA}
 C {lab_pin.sym} 1260 150 0 0 {name=l66 lab=DA}
@@ -125,31 +126,35 @@ C {lab_pin.sym} 1300 290 0 1 {name=l69 lab=DB}
 C {lab_pin.sym} 1260 260 0 0 {name=l70 lab=DB}
 C {lab_pin.sym} 1300 230 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 1300 260 0 1 {name=l72 lab=VDD}
+T {as PA} 1390 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 370 0 0 {name=PC l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 400 0 1 {name=l73 lab=VBP}
 C {lab_pin.sym} 1260 370 0 0 {name=l74 lab=DA}
 C {lab_pin.sym} 1300 340 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 1300 370 0 1 {name=l76 lab=VDD}
+T {as PA} 1390 350 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 480 0 0 {name=PD l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 510 0 1 {name=l77 lab=DN}
 C {lab_pin.sym} 1260 480 0 0 {name=l78 lab=DB}
 C {lab_pin.sym} 1300 450 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} 1300 480 0 1 {name=l80 lab=VDD}
+T {as PA} 1390 460 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 590 0 0 {name=ND l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 560 0 1 {name=l81 lab=DN}
 C {lab_pin.sym} 1260 590 0 0 {name=l82 lab=DN}
 C {lab_pin.sym} 1300 620 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 1300 590 0 1 {name=l84 lab=VSS}
-T {output mirror, wide for a low Vdsat, lets VBP reach 0.1 V} 1390 570 0 0 0.25 0.25 {}
+T {output mirror, wide for a low Vdsat, lets VBP go under 0.1 V} 1390 570 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 700 0 0 {name=NE l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 670 0 1 {name=l85 lab=VBP}
 C {lab_pin.sym} 1260 700 0 0 {name=l86 lab=DN}
 C {lab_pin.sym} 1300 730 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 1300 700 0 1 {name=l88 lab=VSS}
+T {as ND} 1390 680 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 810 0 0 {name=CBP model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 780 0 0 {name=l89 lab=VBP}
 C {lab_pin.sym} 1280 840 0 0 {name=l90 lab=VSS}
-T {3.75 pF dominant pole of the common-mode loop} 1390 790 0 0 0.25 0.25 {}
+T {3.75 pF; with CF3 and CF4, seen through RF3 and RF4, it sets the dominant pole of the common-mode loop} 1390 790 0 0 0.25 0.25 {}
 T {Output filters} 1860 -300 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 1900 -180 0 0 {name=RFG w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -210 0 0 {name=l91 lab=GR}
@@ -158,15 +163,20 @@ T {52 kohm and 3.75 pF: 0.8 MHz} 2010 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 -70 0 0 {name=CFG model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -100 0 0 {name=l93 lab=VGCG}
 C {lab_pin.sym} 1900 -40 0 0 {name=l94 lab=VSS}
+T {with RFG} 2010 -90 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1900 40 0 0 {name=RFB w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 10 0 0 {name=l95 lab=BR}
 C {lab_pin.sym} 1900 70 0 0 {name=l96 lab=VBCS}
+T {VBCS filter, as RFG} 2010 20 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 150 0 0 {name=CFB model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 120 0 0 {name=l97 lab=VBCS}
 C {lab_pin.sym} 1900 180 0 0 {name=l98 lab=VSS}
+T {with RFB} 2010 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1900 260 0 0 {name=RFF w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 230 0 0 {name=l99 lab=FR}
 C {lab_pin.sym} 1900 290 0 0 {name=l100 lab=VBF}
+T {VBF filter, as RFG} 2010 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 370 0 0 {name=CFF model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 340 0 0 {name=l101 lab=VBF}
 C {lab_pin.sym} 1900 400 0 0 {name=l102 lab=VSS}
+T {with RFF} 2010 350 0 0 0.25 0.25 {}

@@ -54,21 +54,21 @@ C {lab_pin.sym} 680 -210 0 1 {name=l19 lab=Y}
 C {lab_pin.sym} 640 -180 0 0 {name=l20 lab=G2}
 C {lab_pin.sym} 680 -150 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 680 -180 0 1 {name=l22 lab=VSS}
-T {4.2 mA, 32 times the bias replica; no wider, its gate load sets S11 at 1.4 GHz} 770 -200 0 0 0.25 0.25 {}
+T {4.4 mA, 32 times the bias replica; no wider, its gate load sets S11 at 1.4 GHz} 770 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 660 -70 0 0 {name=M7 l=0.13u w=192u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 C {lab_pin.sym} 680 -100 0 1 {name=l23 lab=XN}
 C {lab_pin.sym} 640 -70 0 0 {name=l24 lab=VGCG}
 C {lab_pin.sym} 680 -40 0 1 {name=l25 lab=Y}
 C {lab_pin.sym} 680 -70 0 1 {name=l26 lab=VSS}
 T {cascode: holds M2 drain where the replica drain sits and cuts Miller load on CIN} 770 -90 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 660 40 0 0 {name=CIN model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 40 0 0 {name=CIN model=cap_cmim w=66u l=66u m=1 spiceprefix=X}
 C {lab_pin.sym} 660 10 0 0 {name=l27 lab=IN}
 C {lab_pin.sym} 660 70 0 0 {name=l28 lab=G2}
-T {5.4 pF, over 8 times the M2 and M7 gate load} 770 20 0 0 0.25 0.25 {}
+T {6.5 pF, 8 times the 0.8 pF gate load of M2 and M7} 770 20 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 660 150 0 0 {name=RCS w=0.5u l=10u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 120 0 0 {name=l29 lab=VBCS}
 C {lab_pin.sym} 660 180 0 0 {name=l30 lab=G2}
-T {5.2 kohm, 5.7 MHz corner with CIN} 770 130 0 0 0.25 0.25 {}
+T {5.2 kohm, 4.6 MHz corner with CIN} 770 130 0 0 0.25 0.25 {}
 T {Triode loads and cross-coupling} 1240 -300 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1280 -180 0 0 {name=M3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1 lvs_model=rfpmos}
 C {lab_pin.sym} 1300 -150 0 1 {name=l31 lab=XP}
@@ -106,6 +106,7 @@ T {50 kohm averaging pair} 2010 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1900 -70 0 0 {name=RCM2 w=0.5u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -100 0 0 {name=l49 lab=XN}
 C {lab_pin.sym} 1900 -40 0 0 {name=l50 lab=XCM}
+T {as RCM1} 2010 -90 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1900 40 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1900 10 0 0 {name=l51 lab=IN}
 C {lab_pin.sym} 1900 70 0 0 {name=l52 lab=VSS}
@@ -113,15 +114,20 @@ T {estimated wire loads} 2010 20 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1900 150 0 0 {name=CP2 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1900 120 0 0 {name=l53 lab=XP}
 C {lab_pin.sym} 1900 180 0 0 {name=l54 lab=VSS}
+T {as CP1} 2010 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1900 260 0 0 {name=CP3 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1900 230 0 0 {name=l55 lab=XN}
 C {lab_pin.sym} 1900 290 0 0 {name=l56 lab=VSS}
+T {as CP1} 2010 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1900 370 0 0 {name=CP4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1900 340 0 0 {name=l57 lab=G2}
 C {lab_pin.sym} 1900 400 0 0 {name=l58 lab=VSS}
+T {as CP1} 2010 350 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1900 480 0 0 {name=CP5 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1900 450 0 0 {name=l59 lab=G3}
 C {lab_pin.sym} 1900 510 0 0 {name=l60 lab=VSS}
+T {as CP1} 2010 460 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1900 590 0 0 {name=CP6 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1900 560 0 0 {name=l61 lab=G4}
 C {lab_pin.sym} 1900 620 0 0 {name=l62 lab=VSS}
+T {as CP1} 2010 570 0 0 0.25 0.25 {}

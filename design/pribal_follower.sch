@@ -20,6 +20,7 @@ T {1 pF coupling, 3 MHz corner with RGP} 150 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 40 -70 0 0 {name=CCN model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 40 -100 0 0 {name=l3 lab=XN}
 C {lab_pin.sym} 40 -40 0 0 {name=l4 lab=GN}
+T {as CCP} 150 -90 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 40 40 0 0 {name=RGP w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 40 10 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 40 70 0 0 {name=l6 lab=GP}
@@ -27,17 +28,19 @@ T {52 kohm holds the gate at VDD} 150 20 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 40 150 0 0 {name=RGN w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 40 120 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 40 180 0 0 {name=l8 lab=GN}
+T {as RGP} 150 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 40 260 0 0 {name=MFP l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 C {lab_pin.sym} 60 230 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 20 260 0 0 {name=l10 lab=GP}
 C {lab_pin.sym} 60 290 0 1 {name=l11 lab=OUTP}
 C {lab_pin.sym} 60 260 0 1 {name=l12 lab=VSS}
-T {1.2 mA, moderate inversion} 150 240 0 0 0.25 0.25 {}
+T {1.3 mA, moderate inversion} 150 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 40 370 0 0 {name=MFN l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 C {lab_pin.sym} 60 340 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 20 370 0 0 {name=l14 lab=GN}
 C {lab_pin.sym} 60 400 0 1 {name=l15 lab=OUTN}
 C {lab_pin.sym} 60 370 0 1 {name=l16 lab=VSS}
+T {as MFP} 150 350 0 0 0.25 0.25 {}
 T {Sinks and wire loads} 620 -300 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 660 -180 0 0 {name=MSP l=0.5u w=240u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
 C {lab_pin.sym} 680 -210 0 1 {name=l17 lab=OUTP}
@@ -50,6 +53,7 @@ C {lab_pin.sym} 680 -100 0 1 {name=l21 lab=OUTN}
 C {lab_pin.sym} 640 -70 0 0 {name=l22 lab=VBF}
 C {lab_pin.sym} 680 -40 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 680 -70 0 1 {name=l24 lab=VSS}
+T {as MSP} 770 -90 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 660 40 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 660 10 0 0 {name=l25 lab=GP}
 C {lab_pin.sym} 660 70 0 0 {name=l26 lab=VSS}
@@ -57,9 +61,12 @@ T {estimated wire loads} 770 20 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 660 150 0 0 {name=CP2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 660 120 0 0 {name=l27 lab=GN}
 C {lab_pin.sym} 660 180 0 0 {name=l28 lab=VSS}
+T {as CP1} 770 130 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 660 260 0 0 {name=CP3 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 660 230 0 0 {name=l29 lab=OUTP}
 C {lab_pin.sym} 660 290 0 0 {name=l30 lab=VSS}
+T {as CP1} 770 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 660 370 0 0 {name=CP4 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 660 340 0 0 {name=l31 lab=OUTN}
 C {lab_pin.sym} 660 400 0 0 {name=l32 lab=VSS}
+T {as CP1} 770 350 0 0 0.25 0.25 {}

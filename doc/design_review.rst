@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, and again later from the
 specification alone. Each row is a failing case worked by hand, what it would
 break, what the design does about it, and where this project checks it. Rows
-11 to 13 come from the second reading. A check named here as a row of
-``signoff/pribal.toml`` runs in CI at every corner; a check still open is on
-``signoff/pending``.
+11 to 13 come from the second reading. The rows of the specification named
+here run in CI through ``signoff/pribal.toml``, and whatever is still open is
+on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -89,9 +89,12 @@ break, what the design does about it, and where this project checks it. Rows
      - A five-transistor common-mode amplifier with inputs near VDD cannot pull
        VBP down to 0.25 V at slow_cold.
      - breaks loop gain
-     - The amplifier is a current-mirror OTA with an NMOS output mirror, so
-       VBP reaches about 0.1 V.
-     - ``vbp_v`` printed by the startup bench; ``cm_loop`` row
+     - The amplifier is a current-mirror OTA with an NMOS output mirror, and
+       its output reaches about 0.05 V at the slow corners. There XCM still falls
+       to 0.70 to 0.77 V, now because the loads are too narrow (see the note on the
+       slow corners), so the case stays open.
+     - ``vbp_v`` printed by the startup bench; ``cm_loop`` and ``loop_gain``
+       rows; ``rule-vbp-slow`` on ``signoff/pending``
    * - 12
      - Extraction drops ``rfmode``, so the extracted core loses gate
        resistance and its noise reads low.

@@ -8,7 +8,8 @@ DF loop gain reaches 2.99 and 2.66 (mean plus 3 sigma), S11 is -5.06 and
 
 Cause: the loads, 16 um and 60 um at 0.13 um, cannot carry the branch
 currents at a 0.25 V drop when the supply is 1.08 V and the PMOS threshold is
-high, even with VBP at its floor of about 0.04 V. The common-mode loop then
+high, even with VBP at its floor of about 0.05 V (operating point, run by
+hand at the two slow corners). The common-mode loop then
 loses control, the mean drop grows to about 0.37 V, the loads leave triode,
 and their gm rises above their gds, which pushes the cross-coupled loop gain
 past one.

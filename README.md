@@ -57,7 +57,7 @@ run on 2026-12-23 on the schematic. The corners are typ (tt, 1.2 V, 25 C), slow_
 | Total power | at most 12 mW at typ | 10.6 |  |  |  | met |
 
 The first circuit works at typical and fast_cold. At the slow corners the
-triode loads are too narrow, VBP reaches its floor, the cross-coupled loop
+triode loads are too narrow, VBP reaches its floor of about 0.05 V, the cross-coupled loop
 gain passes one and the loads relax as an astable pair, so most rows fail
 there. Figures not yet met are listed, with their values and reasons, in
 `signoff/pending`, which CI prints, and the notes in `doc/failures/` give
