@@ -7,11 +7,15 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists typ test measure-tests signoff clean
+.PHONY: all schematics netlists typ test measure-tests signoff clean
 
 all: netlists typ
 
 netlists: $(NETLISTS)
+
+# The schematics are written from the device tables in draw_cells.tcl
+schematics:
+	tclsh design/draw_cells.tcl
 
 # Xschem runs that start together can drop a netlist without their own undo store
 build/xschem/%.spice: design/%.sch

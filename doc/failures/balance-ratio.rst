@@ -9,5 +9,5 @@ only, and the cascoded CS device adds almost none at XN, so equal scaling of
 the loads leaves XN short.
 
 Fix: M4 at 3.75 times M3, and M1 at 0.18 um length to lower gds1. The
-imbalance is now 0.73 dB at typical without mismatch (schematic,
+imbalance is now 0.76 dB at typical without mismatch (schematic,
 ``signoff sim signoff/pribal.toml ac --corner typ --samples 0``).

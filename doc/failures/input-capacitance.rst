@@ -9,5 +9,5 @@ the real part at the low band edge.
 
 Fix: M2 narrowed to 384 um at the same current, and M1 lengthened to 0.18 um
 so that the DF multiplies a smaller gds1 into the input resistance. S11 is now
--8.07 dB at typical (schematic, same ac run as the imbalance note), with little
-margin, so the corners are expected to miss.
+-8.79 dB at typical (schematic, same ac run as the imbalance note), with little
+margin, and the slow corners miss (see the note on the slow corners).

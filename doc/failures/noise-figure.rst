@@ -10,7 +10,7 @@ earlier draft of the circuit, gave excess noise factors of about 1.2 for M3, 1.1
 resistance), 0.9 for the sink M6, 0.5 for M4 and 0.4 for the followers and
 their sinks. The triode loads dominate because their channel noise, gamma
 times (gds + gm), is referred to the input through gm1 squared, and gm1 is
-only about 23 mS at 1.4 mA.
+only about 20 mS at 1.36 mA.
 
 Fix so far: none that closes the row. On the same draft, 1 um fingers on M2
 and a longer, narrower sink each moved the figure by 0.3 dB or less. The row stays on

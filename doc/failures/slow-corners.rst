@@ -2,8 +2,8 @@ Slow corners: loads out of triode
 =================================
 
 At slow_hot and slow_cold (ss, 1.08 V) the first circuit fails most rows: the
-DF loop gain reaches 2.99 and 2.66 (mean plus 3 sigma), S11 is -5.06 and
--4.84 dB, and the start-up transient never settles at slow_hot (schematic,
+DF loop gain reaches 3.03 and 2.69 (mean plus 3 sigma), S11 is -5.04 and
+-4.81 dB, and the start-up transient never settles at slow_hot (schematic,
 ``signoff run signoff/pribal.toml``, 2026-12-23).
 
 Cause: the loads, 16 um and 60 um at 0.13 um, cannot carry the branch

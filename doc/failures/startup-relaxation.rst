@@ -14,7 +14,7 @@ triode, the large-signal loop gain of the cross pair exceeds one.
 
 Fix so far: the benches add ``cshunt=1e-16`` and a 0.2 ns step limit, and the
 start-up bench judges only the last microsecond, where the circuit has settled
-at typical and fast_cold. At slow_hot the relaxation never stops (1273 mV
+at typical and fast_cold. At slow_hot the relaxation never stops (1276 mV
 peak-to-peak in the last microsecond), and at slow_cold ngspice still stops
 on a timestep, because there the loads cannot hold triode at all (see the
 note on the slow corners). The circuit itself is not fixed yet: a start-up

@@ -42,21 +42,24 @@ The table gives the worst value at each corner from `signoff run signoff/pribal.
 run on 2026-12-23 on the schematic. The corners are typ (tt, 1.2 V, 25 C), slow_hot
 (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast_cold (ff, 1.32 V, -20 C).
 "No value" means that ngspice stopped on a timestep before the bench could measure.
+The slow-corner P1dB values come from loads that relax and change from run to run.
 
 | Row | Specification | typ | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| Tone gain after supply ramp, 900 MHz | at least 15 dB | 19.5 | 10.9 | no value | 19.3 | met at typ and fast_cold |
-| Gain, 400 MHz to 1.4 GHz, lowest | at least 15 dB | 16.5 | 17.7 | 18.7 | 16.6 | met |
-| Noise figure, highest in band | at most 4.5 dB | 7.12 | 7.55 | 6.27 | 6.85 | missed |
-| S11, highest in band | at most -8 dB | -8.86 | -5.06 | -4.84 | -11.3 | missed at the slow corners |
-| Input P1dB at 900 MHz | at least -25 dBm | -23.9 | -12 (sweep end, 12.3 dB expansion) | -37.3 | -25.8 | met at typ, missed at slow_cold and fast_cold |
-| Imbalance, mean plus 3 sigma of 30 samples | at most 1.5 dB | 1.95 | 4.09 | 3.85 | 2.81 | missed |
-| DF loop gain, mean plus 3 sigma of 30 samples | at most 0.8 | 0.754 | 2.99 | 2.66 | 0.706 | missed at the slow corners |
-| Common-mode loop phase margin | at least 45 deg | 93.0 | 164 | 138 | 90.1 | met |
-| Output peak-to-peak after the ramp | at most 5 mV | 0.39 | 1273 | no value | 0.07 | missed at the slow corners |
-| Total power | at most 12 mW at typ | 10.6 |  |  |  | met |
+| Tone gain after supply ramp, 900 MHz | at least 15 dB | 19.5 | 9.5 | no value | 19.4 | met at typ and fast_cold |
+| Gain, 400 MHz to 1.4 GHz, lowest | at least 15 dB | 16.6 | 17.8 | 18.8 | 16.7 | met |
+| Noise figure, highest in band | at most 4.5 dB | 7.10 | 7.53 | 6.25 | 6.83 | missed |
+| S11, highest in band | at most -8 dB | -8.79 | -5.04 | -4.81 | -11.2 | missed at the slow corners |
+| Input P1dB at 900 MHz | at least -25 dBm | -24.0 | -38.6 | -28.4 | -25.9 | met at typ only |
+| Imbalance, mean plus 3 sigma of 30 samples | at most 1.5 dB | 1.91 | 4.12 | 3.88 | 2.73 | missed |
+| DF loop gain, mean plus 3 sigma of 30 samples | at most 0.8 | 0.757 | 3.03 | 2.69 | 0.707 | missed at the slow corners |
+| Common-mode loop phase margin | at least 45 deg | 93.0 | 164 | 139 | 90.1 | met |
+| Output peak-to-peak after the ramp | at most 5 mV | 0.53 | 1276 | no value | 0.12 | missed at the slow corners |
+| Total power | at most 12 mW at typ | 10.7 |  |  |  | met |
 
-The first circuit works at typical and fast_cold. At the slow corners the
+The first circuit amplifies as intended at typical and fast_cold, though it
+misses the noise and imbalance rows there and P1dB at fast_cold. At the slow
+corners the
 triode loads are too narrow, VBP reaches its floor of about 0.05 V, the cross-coupled loop
 gain passes one and the loads relax as an astable pair, so most rows fail
 there. Figures not yet met are listed, with their values and reasons, in
@@ -90,7 +93,7 @@ listed in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| `design/` | xschem schematics of the three leaf cells and the hand-written top level `pribal.spice` |
+| `design/` | xschem schematics of the three leaf cells, written by `draw_cells.tcl` from its device tables (`make schematics`), and the hand-written top level `pribal.spice` |
 | `benches/` | ngspice benches around `pribal`, the shared fixture, and `measure.tcl`, which turns their data into figures |
 | `tests/` | known-answer circuits for every measurement, run by `tests/run.tcl` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
