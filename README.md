@@ -74,7 +74,7 @@ their causes.
 | VSS | ground | substrate and ground |
 | IN | input | 50 ohm RF input, near 0.3 V DC; DC-block the antenna path |
 | IBIAS | input | 50 uA reference current into the pin |
-| OUTP, OUTN | output | differential output to the mixer RF port, near 0.55 V DC |
+| OUTP, OUTN | output | differential output to the mixer RF port, near 0.53 V DC at typical |
 
 ## Building and testing
 
