@@ -91,7 +91,8 @@ on ``signoff/pending``.
      - breaks loop gain
      - The amplifier is a current-mirror OTA with an NMOS output mirror, and
        its output reaches about 0.05 V at the slow corners. There XCM still falls
-       to 0.70 to 0.77 V, now because the loads are too narrow (see the note on the
+       to 0.70 to 0.77 V (schematic operating point, run by hand at both slow
+       corners), now because the loads are too narrow (see the note on the
        slow corners), so the case stays open.
      - ``vbp_v`` printed by the startup bench; ``cm_loop`` and ``loop_gain``
        rows; ``rule-vbp-slow`` on ``signoff/pending``
