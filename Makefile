@@ -7,15 +7,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlists typ test measure-tests signoff clean
+.PHONY: all netlists schematic-png typ test measure-tests signoff clean
 
 all: netlists typ
 
 netlists: $(NETLISTS)
-
-# The schematics are written from the device tables in draw_cells.tcl
-schematics:
-	tclsh design/draw_cells.tcl
 
 # Xschem runs that start together can drop a netlist without their own undo store
 build/xschem/%.spice: design/%.sch
@@ -24,6 +20,21 @@ build/xschem/%.spice: design/%.sch
 	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o build/xschem $< >build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Draw the core schematic as a picture
+# The SVG export prints the kit's R= and C= expressions unevaluated, so those texts are dropped
+schematic-png:
+	@mkdir -p build/doc "$(HOME)/.xschem"
+	@command -v rsvg-convert >/dev/null || { apt-get update && apt-get install -y librsvg2-bin; }
+	@echo "draw pribal_core"
+	@rm -f build/doc/pribal_core.svg build/doc/pribal_core.png
+	@xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	    --svg --plotfile build/doc/pribal_core.svg design/pribal_core.sch >build/doc/pribal_core.log 2>&1 \
+	    || { cat build/doc/pribal_core.log; exit 1; }
+	@test -s build/doc/pribal_core.svg || { echo "xschem wrote no SVG for pribal_core"; exit 1; }
+	@sed -i -e '/>R=expr_eng(/d' -e '/>C={/d' build/doc/pribal_core.svg
+	@rsvg-convert -z 4 -b white build/doc/pribal_core.svg -o build/doc/pribal_core.png
+	@echo "wrote build/doc/pribal_core.png"
 
 typ: netlists
 	@for bench in tone ac noise; do \
@@ -35,7 +46,7 @@ test: netlists measure-tests signoff
 measure-tests:
 	tclsh tests/run.tcl
 
-signoff: netlists
+signoff: netlists extracted
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -43,3 +54,39 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+.PHONY: layout layout-png extracted
+
+# The schematic that the drawn core is matched against and that gives its RF units
+CORE_SCHEMATIC := build/xschem/pribal_core.spice
+
+# Magic falls back to its prompt after an error in a script, so only a fresh GDS counts
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/pribal_core.gds
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc \
+	    layout/pribal_core.tcl </dev/null >build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@test -s build/layout/pribal_core.gds || { cat build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }
+	@grep -a '^pribal_core:' build/layout/magic.log
+
+layout-png: layout
+	@klayout -zz -r layout/layout_png.py
+
+# Take Magic's own netlist, then restore the RF units that extraction drops
+extracted: layout $(CORE_SCHEMATIC)
+	@echo "extract pribal_core"
+	@signoff extract -D rf_netlist= --out build/layout/extract signoff/pribal_core.toml pribal_core
+	@tclsh layout/restore_rfmode.tcl $(CORE_SCHEMATIC) build/extracted/pribal_core.spice build/layout/pribal_core_rf.spice
+
+.PHONY: crossings doc-images
+
+# Run the shortest benches at the crossing corners, outside CI
+crossings: netlists extracted
+	tclsh tools/crossings.tcl
+
+# Write the small pictures that doc/ commits
+doc-images: schematic-png layout-png
+	@mkdir -p doc/images
+	@rsvg-convert -z 1.2 -b white build/doc/pribal_core.svg -o doc/images/pribal_core_schematic.png
+	@klayout -zz -rd png=doc/images/pribal_core_layout.png -rd width=700 -r layout/layout_png.py
+	@echo "wrote doc/images/pribal_core_schematic.png and doc/images/pribal_core_layout.png"

@@ -9,16 +9,19 @@ vsource emf 0 dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
+save v(in) v(outp) v(outn) v(xdut.xp) v(xdut.xn) i(vpad)
 
-* sweep
+* Sweep 10 MHz to 10 GHz
 ac dec 40 10meg 10g
 
-* export for measure.tcl
+* Export the pad, which is IN, and the core outputs
 let in = v(in)
 let outp = v(outp)
 let outn = v(outn)
-let pad = v(pad)
+let xp = v(xdut.xp)
+let xn = v(xdut.xn)
+let pad = v(in)
 let ipad = i(vpad)
-wrdata ac.dat in outp outn pad ipad
+wrdata ac.dat in outp outn xp xn pad ipad
 .endc
 .end

@@ -6,12 +6,12 @@ rsupply supply vdd 1
 cdecap vdd 0 100p
 ibias vdd ibias 50u
 
-* antenna source behind a DC block
+* antenna source behind a DC block, sensed ahead of the pad and its ESD pair
 rsource emf srcr 50 noisy=0
-cblock srcr pad 100p
-vpad pad in 0
-xesdp vdd pad 0 diodevdd_2kv
-xesdn vdd pad 0 diodevss_2kv
+cblock srcr feed 100p
+vpad feed in 0
+xesdp vdd in 0 diodevdd_2kv
+xesdn vdd in 0 diodevss_2kv
 
 * mixer RF ports
 rmixp outp mixp 100 noisy=0

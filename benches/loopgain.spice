@@ -2,11 +2,12 @@
 
 .include benches/fixture.spice
 
-* pribal wired by hand, opened between the M4 coupling network (F4) and the M4 gate (G4)
-xcore vdd 0 in xp xn xcm vgcg vbcs vbp isink g4 f4 pribal_core
-xbias vdd 0 ibias xcm vgcg vbcs vbp isink vbf pribal_bias
+* pribal wired by hand, opened in series with CF4 between its plate C4 and the M4 gate G4
+* The common-mode loop reaches M4 through VBP and RF4 on the G4 side, so only the DF path opens.
+xcore vdd 0 in xp xn xcm vgcg vbcs vbp isink g4 c4 pribal_core
+xbias vdd 0 ibias xcm vgcg vbcs vbp isink vbf vbp pribal_bias
 xfollower vdd 0 xp xn outp outn vbf pribal_follower
-vinject joint f4 dc 0 ac 1
+vinject joint c4 dc 0 ac 1
 vsense joint g4 dc 0
 iinject 0 joint dc 0 ac 0
 
@@ -17,16 +18,16 @@ vsource emf 0 dc 0
 set wr_singlescale
 set wr_vecnames
 
-* voltage injection
-ac dec 40 1meg 10g
-let va = v(f4)
+* Inject a voltage
+ac dec 40 1k 10g
+let va = v(c4)
 let vb = v(g4)
 wrdata loop_v.dat va vb
 
-* current injection
+* Inject a current
 alter vinject acmag = 0
 alter iinject acmag = 1
-ac dec 40 1meg 10g
+ac dec 40 1k 10g
 let ia = i(vinject)
 let ib = i(vsense)
 wrdata loop_i.dat ia ib

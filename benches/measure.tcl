@@ -12,11 +12,12 @@ namespace eval measure {
     variable defaults {
         ac          {-z0 50.0}
         noise       {-rs 50.0}
-        tone        {-freq 900e6}
-        compression {-freq 900e6}
-        loopgain    {-fmin 1e6 -fmax 1e10}
-        cmloop      {}
-        startup     {-window 1e-6}
+        budget      {-rs 50.0 -freq 900e6}
+        tone        {-freq 900e6 -band 5e-3 -hold 1e-6}
+        compression {-freq 900e6 -rs 50.0 -settle 0.05}
+        loopgain    {-fmin 1e3 -fmax 1e10}
+        cmloop      {-fmin 1e3 -fmax 1e10}
+        startup     {-window 1e-6 -span 50e-9 -rise 0.9 -band 5e-3}
     }
 
     # Data files carry nine significant digits, so a scale value this close
@@ -25,6 +26,38 @@ namespace eval measure {
 
     # Nine digits resolve no reflection smaller than this
     variable s11_floor 1e-9
+
+    # Noise budget terms, a row for each device pattern
+    # A pattern is matched without case on the device path below xdut, and
+    # the parts list names the noise parts that the row takes (* for all).
+    # The first row to match a part takes it, and other takes what is left.
+    # Every pattern must match a device, unless the row says optional. Passives are
+    # optional because the extracted core keeps Magic's names for them, so there their
+    # noise falls under other.
+    variable noise_terms {
+        {load_m3      xcore.xm3*   *}
+        {load_m3      xcore.xr3*   *                           optional}
+        {load_m4      xcore.xm4*   *}
+        {load_m4      xcore.xr4*   *                           optional}
+        {cs_channel   xcore.xm2*   {idid ididedge igig flicker}}
+        {cs_gate      xcore.xm2*   rgate}
+        {cs_substrate xcore.xm2*   {rbulk rwell}}
+        {sink         xcore.xm6*   *}
+        {sink         xcore.xm5*   *}
+        {sink         xcore.xr6*   *                           optional}
+        {sink         xcore.xr5*   *                           optional}
+        {sink         xcore.xc6*   *                           optional}
+        {cg_residue   xcore.xm1*   *}
+        {cascode      xcore.xm7*   *}
+        {followers    xfollower.*  *}
+    }
+    variable noise_rest other
+
+    # RF devices, and the parts that prove rfmode=1 on each
+    # The kit's model keeps a small gate resistance without rfmode, so the
+    # substrate network's rbulk part, which only rfmode=1 brings, is needed too.
+    variable rf_devices {xcore.xm1* xcore.xm2* xcore.xm7*}
+    variable rf_parts {rgate rbulk}
 }
 
 # Keep notes, echoed to stderr
@@ -358,14 +391,17 @@ proc measure::ac {dir args} {
     set negatives [vector $data outn complex]
     set pads [vector $data pad complex]
     set currents [vector $data ipad complex]
+    set cores [difference_complex [vector $data xp complex] [vector $data xn complex]]
 
     # Compute each point
     set gains {}
+    set core_gains {}
+    set resistances {}
     set reflections {}
     set imbalances {}
     set phase_errors {}
     set floored 0
-    foreach f $freqs vin $inputs vp $positives vn $negatives vpad $pads ipad $currents {
+    foreach f $freqs vin $inputs vp $positives vn $negatives vcore $cores vpad $pads ipad $currents {
         set where [format "%s at %g Hz" $path $f]
         foreach {name value} [list in $vin outp $vp outn $vn ipad $ipad] {
             if {[cabs $value] == 0.0} {
@@ -374,8 +410,10 @@ proc measure::ac {dir args} {
         }
         set gain [cabs [cdiv [csub $vp $vn] $vin]]
         lappend gains [db20 $gain "$where: outp - outn"]
+        lappend core_gains [db20 [cabs [cdiv $vcore $vin]] "$where: xp - xn"]
 
         set zin [cdiv $vpad $ipad]
+        lappend resistances [lindex $zin 0]
         set sum [cadd $zin [list $z0 0.0]]
         if {[cabs $sum] == 0.0} {
             error "$where: input impedance is -z0"
@@ -410,7 +448,11 @@ proc measure::ac {dir args} {
         gain_900m_db [spot_value $freqs $gains $path] \
         s11_max_db [band_max $freqs $reflections $path] \
         imbalance_max_db [tcl::mathfunc::max {*}$spreads] \
-        phase_error_max_deg [tcl::mathfunc::max {*}$deviations]
+        phase_error_max_deg [tcl::mathfunc::max {*}$deviations] \
+        core_gain_400m_db [interpolate $freqs $core_gains $band_low] \
+        core_gain_1g4_db [interpolate $freqs $core_gains $band_high] \
+        rin_min_ohm [band_min $freqs $resistances $path] \
+        rin_max_ohm [band_max $freqs $resistances $path]
 }
 
 # List complex S11 per point
@@ -453,6 +495,221 @@ proc measure::noise {dir args} {
         nf_900m_db [spot_value $freqs $figures $path]
 }
 
+# Read the name = value lines of a noise plot printed with print all
+proc measure::read_print {path} {
+    if {![file isfile $path]} {
+        error "missing file $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set values {}
+    set lineno 0
+    foreach line $lines {
+        incr lineno
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S.*?)\s+=\s+(\S+)\s*$} $line -> name token] || ![number $token]} {
+            error "$path line $lineno: expected 'name = number', got '[string trim $line]'"
+        }
+        set value [expr {double($token)}]
+        if {![finite $value]} {
+            error "$path line $lineno: number '$token' out of range"
+        }
+        dict lappend values $name $value
+    }
+    if {![dict size $values]} {
+        error "$path: no values"
+    }
+    return $values
+}
+
+# Split output noise into devices, each with its parts in power
+# A part is named as its device's total and an underscore, then the part's label.
+proc measure::noise_devices {values path} {
+    set names [lsort -command {apply {{a b} {expr {[string length $a] - [string length $b]}}}} \
+        [lsearch -all -inline -glob [dict keys $values] onoise_*]]
+    set names [lsearch -all -inline -not -exact $names onoise_spectrum]
+    set devices {}
+    foreach name $names {
+        set stem ""
+        set at 0
+        while {[set at [string first _ $name $at]] >= 0} {
+            set prefix [string range $name 0 $at-1]
+            if {[dict exists $devices $prefix]} {
+                set stem $prefix
+                break
+            }
+            incr at
+        }
+        set power 0.0
+        foreach value [dict get $values $name] {
+            if {$value < 0.0} {
+                error [format "%s: negative noise density %g in %s" $path $value $name]
+            }
+            set power [expr {$power + $value*$value}]
+        }
+        if {$stem eq ""} {
+            if {[llength [dict get $values $name]] != 1} {
+                error "$path: $name printed twice"
+            }
+            dict set devices $name [dict create total $power parts {}]
+        } else {
+            set label [string range $name [string length $stem]+1 end]
+            dict with devices $stem {
+                if {[dict exists $parts $label]} {
+                    dict set parts $label [expr {[dict get $parts $label] + $power}]
+                } else {
+                    dict set parts $label $power
+                }
+            }
+        }
+    }
+    if {![dict size $devices]} {
+        error "$path: no device noise"
+    }
+
+    # Check that every device's parts add up to its total
+    dict for {name device} $devices {
+        set parts [dict get $device parts]
+        if {![dict size $parts]} {
+            dict set devices $name parts [dict create {} [dict get $device total]]
+            continue
+        }
+        set sum [tcl::mathop::+ 0.0 {*}[dict values $parts]]
+        set total [dict get $device total]
+        if {abs($sum - $total) > 2e-3*$total + 1e-60} {
+            error [format "%s: the parts of %s add up to %g V2/Hz, its total is %g V2/Hz" \
+                $path $name $sum $total]
+        }
+    }
+    return $devices
+}
+
+# Name a device by its path below xdut
+proc measure::device_path {name} {
+    set path [string range $name [string length onoise_] end]
+    if {[regexp {^[a-z]\.(.+\..+)$} $path -> inner]} {
+        set path $inner
+    }
+    if {[string match -nocase xdut.* $path]} {
+        set path [string range $path 5 end]
+    }
+    return $path
+}
+
+# Measure the noise budget at the spot frequency, term by term
+proc measure::budget {dir args} {
+    set options [options budget $args]
+    set rs [dict get $options -rs]
+    set spot [dict get $options -freq]
+    variable boltzmann
+    variable source_kelvin
+    variable noise_terms
+    variable noise_rest
+    variable rf_devices
+    variable rf_parts
+    variable print_slack
+
+    set path [file join $dir contributions.txt]
+    set values [read_print $path]
+    foreach name {frequency inoise_spectrum onoise_spectrum} {
+        if {![dict exists $values $name]} {
+            error "$path: missing $name"
+        }
+        if {[llength [dict get $values $name]] != 1} {
+            error "$path: $name holds [llength [dict get $values $name]] values, one frequency expected"
+        }
+    }
+    set freq [dict get $values frequency]
+    if {abs($freq - $spot) > $print_slack*$spot + 1e-6*$spot} {
+        error [format "%s: noise listed at %g Hz, expected %g Hz" $path $freq $spot]
+    }
+    set input [dict get $values inoise_spectrum]
+    set output [dict get $values onoise_spectrum]
+    if {!($input > 0.0) || !($output > 0.0)} {
+        error "$path: no input or output noise"
+    }
+
+    # Refer each power to the source at 290 K through |H|^2
+    set source [expr {4.0*$boltzmann*$source_kelvin*$rs}]
+    set excess [expr {$input*$input/$source}]
+    set scale [expr {$input*$input/($output*$output*$source)}]
+
+    # Give each part to the first row that takes it
+    set devices [noise_devices $values $path]
+    set terms {}
+    foreach row $noise_terms {
+        dict set terms [lindex $row 0] 0.0
+    }
+    dict set terms $noise_rest 0.0
+    dict for {name device} $devices {
+        set where [device_path $name]
+        dict for {label power} [dict get $device parts] {
+            set term $noise_rest
+            foreach row $noise_terms {
+                lassign $row row_term pattern parts
+                if {![string match -nocase $pattern $where]} {
+                    continue
+                }
+                set taken 0
+                foreach part $parts {
+                    if {[string match -nocase $part $label]} {
+                        set taken 1
+                        break
+                    }
+                }
+                if {$taken} {
+                    set term $row_term
+                    break
+                }
+            }
+            dict set terms $term [expr {[dict get $terms $term] + $power*$scale}]
+        }
+    }
+
+    # Refuse a missing device and a netlist without rfmode
+    set paths [lmap name [dict keys $devices] {device_path $name}]
+    foreach row $noise_terms {
+        lassign $row row_term pattern parts optional
+        if {$optional ne "optional" && [lsearch -nocase -glob $paths $pattern] < 0} {
+            error "$path: no device matches $pattern of term $row_term"
+        }
+    }
+    foreach pattern $rf_devices {
+        set found 0
+        dict for {name device} $devices {
+            if {![string match -nocase $pattern [device_path $name]]} {
+                continue
+            }
+            incr found
+            set parts [dict get $device parts]
+            foreach part $rf_parts {
+                if {![dict exists $parts $part] || !([dict get $parts $part] > 0.0)} {
+                    error "$path: $name has no $part noise, so it lacks rfmode=1"
+                }
+            }
+        }
+        if {!$found} {
+            error "$path: no RF device matches $pattern"
+        }
+    }
+
+    # Check that the terms add up to F - 1
+    set sum [tcl::mathop::+ 0.0 {*}[dict values $terms]]
+    if {abs($sum - $excess) > 0.01*$excess} {
+        error [format "%s: the terms add up to %.4g, F - 1 is %.4g" $path $sum $excess]
+    }
+
+    set figures {}
+    dict for {term value} $terms {
+        lappend figures excess_$term $value
+    }
+    return $figures
+}
+
 # Check a linearized time grid
 proc measure::require_uniform {times what} {
     set count [llength $times]
@@ -487,18 +744,33 @@ proc measure::period_window {times freq what} {
     return $start
 }
 
-# Cut samples from start on, the first one interpolated at start
-proc measure::tail {times values start} {
-    set tail_times [list $start]
-    set tail_values [list [interpolate $times $values $start]]
+# Cut samples from start to stop, both ends interpolated
+proc measure::segment {times values start {stop ""}} {
+    if {$stop eq ""} {
+        set stop [lindex $times end]
+    }
+    set cut_times [list $start]
+    set cut_values [list [interpolate $times $values $start]]
     set i [lsearch -sorted -increasing -real -bisect $times $start]
     foreach t [lrange $times $i+1 end] value [lrange $values $i+1 end] {
+        if {$t >= $stop} {
+            break
+        }
         if {$t > $start} {
-            lappend tail_times $t
-            lappend tail_values $value
+            lappend cut_times $t
+            lappend cut_values $value
         }
     }
-    list $tail_times $tail_values
+    if {$stop > [lindex $cut_times end]} {
+        lappend cut_times $stop
+        lappend cut_values [interpolate $times $values $stop]
+    }
+    list $cut_times $cut_values
+}
+
+# Cut samples from start on, the first one interpolated at start
+proc measure::tail {times values start} {
+    segment $times $values $start
 }
 
 # Project on cos and sin for the fundamental amplitude
@@ -543,10 +815,16 @@ proc measure::difference {positives negatives} {
     lmap p $positives n $negatives {expr {$p - $n}}
 }
 
-# Measure tone gain
+proc measure::difference_complex {positives negatives} {
+    lmap p $positives n $negatives {csub $p $n}
+}
+
+# Measure tone gain and how long the bias had settled before it
 proc measure::tone {dir args} {
     set options [options tone $args]
     set freq [dict get $options -freq]
+    set band [dict get $options -band]
+    set hold [dict get $options -hold]
 
     set data [read_data [file join $dir tone.dat]]
     set path [dict get $data path]
@@ -555,16 +833,41 @@ proc measure::tone {dir args} {
     set inputs [vector $data in real]
     require_uniform $times $path
 
+    # Find when VBP and XCM last entered their bands before the tone window
+    # The record must span the hold, so that a margin short of it is a measured one.
+    set bias [read_data [file join $dir bias.dat]]
+    set bias_path [dict get $bias path]
+    set bias_times [scale $bias time]
+    set bias_end [lindex $bias_times end]
+    if {$bias_end > [lindex $times 0] + 1e-9*$hold} {
+        error [format "%s: record ends at %g s, after the tone window starts at %g s" \
+            $bias_path $bias_end [lindex $times 0]]
+    }
+    if {$bias_end - [lindex $bias_times 0] < $hold*(1.0 - 1e-9)} {
+        error [format "%s: record of %g s, shorter than the %g s that the bias must hold" \
+            $bias_path [expr {$bias_end - [lindex $bias_times 0]}] $hold]
+    }
+    set margin {}
+    foreach name {vbp xcm} {
+        set settled [settle_time $bias_times [vector $bias $name real] $band]
+        set held [expr {$bias_end - $settled}]
+        if {$margin eq "" || $held < $margin} {
+            set margin $held
+        }
+    }
+
     set start [period_window $times $freq $path]
     set output [fundamental $times $outputs $freq $start]
     set input [fundamental $times $inputs $freq $start]
     if {$input == 0.0} {
         error [format "%s: no %g Hz tone on in" $path $freq]
     }
-    list gain_db [db20 [expr {$output/$input}] [format "%s: %g Hz tone on outp - outn" $path $freq]]
+    list \
+        gain_db [db20 [expr {$output/$input}] [format "%s: %g Hz tone on outp - outn" $path $freq]] \
+        bias_settled_us [expr {1e6*$margin}]
 }
 
-# Read compression.idx, lowest power first
+# Read compression.idx, one record a line
 proc measure::read_index {dir} {
     set path [file join $dir compression.idx]
     if {![file isfile $path]} {
@@ -574,7 +877,7 @@ proc measure::read_index {dir} {
     set lines [split [read $channel] \n]
     close $channel
 
-    set entries {}
+    set records {}
     set lineno 0
     foreach line $lines {
         incr lineno
@@ -582,29 +885,25 @@ proc measure::read_index {dir} {
         if {![llength $tokens]} {
             continue
         }
-        lassign $tokens power file
-        if {[llength $tokens] != 2 || ![number $power]} {
-            error "$path line $lineno: expected 'PIN_DBM FILE', got '[string trim $line]'"
+        if {[llength $tokens] != 1} {
+            error "$path line $lineno: expected one record file, got '[string trim $line]'"
         }
-        set power [expr {double($power)}]
-        if {![finite $power]} {
-            error "$path line $lineno: power out of range"
+        set record [file join $dir [lindex $tokens 0]]
+        if {$record in $records} {
+            error "$path line $lineno: [lindex $tokens 0] listed twice"
         }
-        foreach entry $entries {
-            if {[lindex $entry 0] == $power} {
-                error "$path line $lineno: power [format %g $power] dBm listed twice"
-            }
-        }
-        lappend entries [list $power [file join $dir $file]]
+        lappend records $record
     }
-    if {[llength $entries] < 2} {
-        error "$path: [llength $entries] powers, at least 2 needed"
+    if {[llength $records] < 2} {
+        error "$path: [llength $records] records, at least 2 needed"
     }
-    lsort -real -index 0 $entries
+    return $records
 }
 
-# Measure gain and mean common mode of one power
-proc measure::compression_point {path freq} {
+# Measure power, gain and mean common mode of one level
+# The record ends in two windows of equal whole periods. Their gains must
+# agree within the settling tolerance, and the later one is reported.
+proc measure::compression_point {path freq rs settle} {
     set data [read_data $path]
     set times [scale $data time]
     set outputs [difference [vector $data outp real] [vector $data outn real]]
@@ -612,31 +911,64 @@ proc measure::compression_point {path freq} {
     set commons [vector $data xcm real]
     require_uniform $times $path
 
+    # Split the last whole periods in two
     set start [period_window $times $freq $path]
-    set output [fundamental $times $outputs $freq $start]
-    set source [fundamental $times $sources $freq $start]
-    if {$source == 0.0} {
-        error [format "%s: no %g Hz tone on emf" $path $freq]
+    set last [lindex $times end]
+    set period [expr {1.0/$freq}]
+    set half [expr {int(floor(($last - $start)/$period + 1e-6))/2}]
+    if {$half < 4} {
+        error [format "%s: record holds %d whole periods, two windows of at least 4 needed" \
+            $path [expr {int(floor(($last - $start)/$period + 1e-6))}]]
     }
-    set gain [db20 [expr {$output/$source}] [format "%s: %g Hz tone on outp - outn" $path $freq]]
-    list $gain [mean $times $commons $start]
+    set middle [expr {$last - $half*$period}]
+    set early [expr {$middle - $half*$period}]
+
+    set gains {}
+    foreach from [list $early $middle] to [list $middle $last] {
+        lassign [segment $times $outputs $from $to] window_times window_outputs
+        lassign [segment $times $sources $from $to] window_times window_sources
+        set output [fundamental $window_times $window_outputs $freq $from]
+        set source [fundamental $window_times $window_sources $freq $from]
+        if {$source == 0.0} {
+            error [format "%s: no %g Hz tone on emf" $path $freq]
+        }
+        lappend gains [db20 [expr {$output/$source}] [format "%s: %g Hz tone on outp - outn" $path $freq]]
+    }
+    set power [expr {10.0*log10($source*$source/(8.0*$rs)/1e-3)}]
+    lassign $gains settling gain
+    if {abs($gain - $settling) > $settle} {
+        error [format "%s: gain moves %.3g dB between the last two windows at %.2f dBm, more than %g dB, so the level has not settled" \
+            $path [expr {$gain - $settling}] $power $settle]
+    }
+    list $power $gain [mean $times $commons $middle]
+}
+
+# Measure every level, lowest power first
+proc measure::compression_sweep {dir freq rs settle} {
+    set levels {}
+    foreach record [read_index $dir] {
+        lappend levels [list {*}[compression_point $record $freq $rs $settle] $record]
+    }
+    set levels [lsort -real -index 0 $levels]
+    set previous {}
+    foreach level $levels {
+        if {[llength $previous] && [lindex $level 0] - [lindex $previous 0] < 1e-3} {
+            error [format "%s and %s: both at %.3f dBm" \
+                [lindex $previous 3] [lindex $level 3] [lindex $level 0]]
+        }
+        set previous $level
+    }
+    return $levels
 }
 
 # Measure compression over a power sweep
 proc measure::compression {dir args} {
     set options [options compression $args]
-    set freq [dict get $options -freq]
-
-    set powers {}
-    set gains {}
-    set commons {}
-    foreach entry [read_index $dir] {
-        lassign $entry power path
-        lassign [compression_point $path $freq] gain common
-        lappend powers $power
-        lappend gains $gain
-        lappend commons $common
-    }
+    set levels [compression_sweep $dir [dict get $options -freq] \
+        [dict get $options -rs] [dict get $options -settle]]
+    set powers [lmap level $levels {lindex $level 0}]
+    set gains [lmap level $levels {lindex $level 1}]
+    set commons [lmap level $levels {lindex $level 2}]
     set reference [lindex $gains 0]
 
     # Find the first 1 dB fall
@@ -670,7 +1002,7 @@ proc measure::compression {dir args} {
         }
     }
     if {abs([lindex $powers $nearest] + 25.0) > 0.5} {
-        error "[file join $dir compression.idx]: no power within 0.5 dB of -25 dBm"
+        error "[file join $dir compression.idx]: no level within 0.5 dB of -25 dBm"
     }
     set shift [expr {1000.0*([lindex $commons $nearest] - [lindex $commons 0])}]
 
@@ -678,9 +1010,9 @@ proc measure::compression {dir args} {
 }
 
 # Combine a double injection into the return ratio
-proc measure::loop_ratio {dir} {
-    set voltage [read_data [file join $dir loop_v.dat]]
-    set current [read_data [file join $dir loop_i.dat]]
+proc measure::loop_ratio {dir {voltage_file loop_v.dat} {current_file loop_i.dat}} {
+    set voltage [read_data [file join $dir $voltage_file]]
+    set current [read_data [file join $dir $current_file]]
     set freqs [scale $voltage frequency]
     set path [dict get $voltage path]
     require_increasing $freqs $path
@@ -726,8 +1058,22 @@ proc measure::loopgain {dir args} {
 }
 
 # Measure phase margin
+# The margin is a verdict only where the circuit is stable with the
+# common-mode loop open. The DF loop stays closed there, so its loop gain
+# must stay below one at every frequency.
 proc measure::cmloop {dir args} {
-    options cmloop $args
+    set options [options cmloop $args]
+    lassign [loop_ratio $dir df_v.dat df_i.dat] df_freqs df_ratios
+    set df_magnitudes [lmap ratio $df_ratios {cabs $ratio}]
+    set df_within [band_values $df_freqs $df_magnitudes \
+        [dict get $options -fmin] [dict get $options -fmax] [file join $dir df_v.dat]]
+    set df_max [tcl::mathfunc::max {*}$df_within]
+    if {$df_max >= 1.0} {
+        set peak [lsearch -exact -real $df_magnitudes $df_max]
+        set where [expr {$peak >= 0 ? [format " near %g Hz" [lindex $df_freqs $peak]] : ""}]
+        error [format "%s: DF loop gain reaches %.4g%s, so the common-mode margin is no verdict" \
+            $dir $df_max $where]
+    }
     lassign [loop_ratio $dir] freqs ratios
 
     # Unwrap from a start in (-270, 90]
@@ -770,21 +1116,142 @@ proc measure::cmloop {dir args} {
     list \
         phase_margin_deg [expr {180.0 + $phase}] \
         unity_mhz [expr {$unity/1e6}] \
-        loop_gain_dc_db [lindex $levels 0]
+        loop_gain_dc_db [lindex $levels 0] \
+        df_loop_gain_max $df_max
 }
 
-# Measure the end of a supply ramp
+# Find the first time a curve reaches a level from below
+proc measure::first_reach {times values level what} {
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    if {$previous >= $level} {
+        return $previous_time
+    }
+    foreach t [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$value >= $level} {
+            return [expr {$previous_time + ($level - $previous)*($t - $previous_time)/($value - $previous)}]
+        }
+        set previous_time $t
+        set previous $value
+    }
+    error [format "%s never reaches %g" $what $level]
+}
+
+# Find when a curve last enters a band around its last value
+proc measure::settle_time {times values band} {
+    set final [lindex $values end]
+    set i [expr {[llength $values] - 1}]
+    while {$i >= 0 && abs([lindex $values $i] - $final) <= $band} {
+        incr i -1
+    }
+    if {$i < 0} {
+        return [lindex $times 0]
+    }
+    set v0 [lindex $values $i]
+    set v1 [lindex $values $i+1]
+    set t0 [lindex $times $i]
+    set t1 [lindex $times $i+1]
+    set edge [expr {$v0 > $final ? $final + $band : $final - $band}]
+    expr {$t0 + ($edge - $v0)*($t1 - $t0)/($v1 - $v0)}
+}
+
+# Slide a window that starts on each sample, with deques for the extremes
+proc measure::forward_swing {times values span} {
+    set count [llength $times]
+    set last [lindex $times end]
+    set best 0.0
+    set upper_head 0
+    set upper_tail 0
+    set lower_head 0
+    set lower_tail 0
+    set next 0
+    for {set i 0} {$i < $count} {incr i} {
+        set edge [expr {[lindex $times $i] + $span}]
+        if {$edge > $last} {
+            break
+        }
+
+        # Take in the samples up to the far edge
+        while {$next < $count && [lindex $times $next] <= $edge} {
+            set value [lindex $values $next]
+            while {$upper_tail > $upper_head && $upper_value([expr {$upper_tail - 1}]) <= $value} {
+                incr upper_tail -1
+            }
+            set upper_index($upper_tail) $next
+            set upper_value($upper_tail) $value
+            incr upper_tail
+            while {$lower_tail > $lower_head && $lower_value([expr {$lower_tail - 1}]) >= $value} {
+                incr lower_tail -1
+            }
+            set lower_index($lower_tail) $next
+            set lower_value($lower_tail) $value
+            incr lower_tail
+            incr next
+        }
+
+        # Let go of the samples before the near edge
+        while {$upper_index($upper_head) < $i} {
+            incr upper_head
+        }
+        while {$lower_index($lower_head) < $i} {
+            incr lower_head
+        }
+
+        # Add the far edge, between samples
+        set high $upper_value($upper_head)
+        set low $lower_value($lower_head)
+        if {$next < $count} {
+            set t0 [lindex $times $next-1]
+            set t1 [lindex $times $next]
+            set v0 [lindex $values $next-1]
+            set v1 [lindex $values $next]
+            set far [expr {$v0 + ($v1 - $v0)*($edge - $t0)/($t1 - $t0)}]
+            set high [expr {max($high, $far)}]
+            set low [expr {min($low, $far)}]
+        }
+        set best [expr {max($best, $high - $low)}]
+    }
+    return $best
+}
+
+# Find the largest peak-to-peak in any window of a span from start on
+# The swing of a piecewise-linear curve is convex in the window position
+# between samples, so windows with one edge on a sample find the largest.
+proc measure::window_swing {times values start span what} {
+    lassign [tail $times $values $start] times values
+    set length [expr {[lindex $times end] - [lindex $times 0]}]
+    if {$length < $span} {
+        error [format "%s: %g s of record from %g s, shorter than the %g s window" \
+            $what $length $start $span]
+    }
+    set reversed [lmap t [lreverse $times] {expr {-$t}}]
+    expr {max([forward_swing $times $values $span], \
+        [forward_swing $reversed [lreverse $values] $span])}
+}
+
+# Measure the supply ramp and the bias it ends in
 proc measure::startup {dir args} {
     set options [options startup $args]
     set window [dict get $options -window]
+    set span [dict get $options -span]
+    set rise [dict get $options -rise]
+    set band [dict get $options -band]
 
     set data [read_data [file join $dir startup.dat]]
     set path [dict get $data path]
     set times [scale $data time]
     set outputs [difference [vector $data outp real] [vector $data outn real]]
-    set powers [lmap voltage [vector $data supply real] current [vector $data isupply real] {
+    set pair [difference [vector $data xp real] [vector $data xn real]]
+    set commons [vector $data xcm real]
+    set supplies [vector $data vdd real]
+    set powers [lmap voltage $supplies current [vector $data ichip real] {
         expr {$voltage*$current}
     }]
+    set ends {}
+    foreach name {xp xn vbp vgcg in vdd vt3 vt4} {
+        dict set ends $name [lindex [vector $data $name real] end]
+    }
+    dict set ends xcm [lindex $commons end]
 
     # Keep the last window
     set first [lindex $times 0]
@@ -797,9 +1264,45 @@ proc measure::startup {dir args} {
     lassign [tail $times $outputs $start] window_times window_outputs
     set swing [expr {[tcl::mathfunc::max {*}$window_outputs] - [tcl::mathfunc::min {*}$window_outputs]}]
 
+    # Judge XP - XN from the end of the ramp
+    set supply [dict get $ends vdd]
+    if {!($supply > 0.0)} {
+        error [format "%s: VDD ends at %g V" $path $supply]
+    }
+    set ramp_end [first_reach $times $supplies [expr {$rise*$supply}] "$path: VDD"]
+    set pair_swing [window_swing $times $pair $ramp_end $span "$path: XP - XN"]
+
+    # Judge XCM once VBP has settled, which must happen before the last window
+    set settled [settle_time $times [vector $data vbp real] $band]
+    if {$settled > $start} {
+        error [format "%s: VBP last enters %g V of its final value at %g s, after the last window starts at %g s" \
+            $path $band $settled $start]
+    }
+    set common_swing [window_swing $times $commons $settled $span "$path: XCM"]
+
+    # Compare each load's drop with its overdrive
+    set gate_drive [expr {$supply - [dict get $ends vbp]}]
+    set ratios {}
+    foreach load {3 4} node {xp xn} {
+        set overdrive [expr {$gate_drive - abs([dict get $ends vt$load])}]
+        if {!($overdrive > 0.0)} {
+            error [format "%s: load %d has |Vgs| %g V under its |Vt| %g V" \
+                $path $load $gate_drive [expr {abs([dict get $ends vt$load])}]]
+        }
+        lappend ratios [expr {($supply - [dict get $ends $node])/$overdrive}]
+    }
+
     list \
         quiet_pp_mv [expr {1000.0*$swing}] \
-        power_mw [expr {1000.0*[mean $times $powers $start]}]
+        power_mw [expr {1000.0*[mean $times $powers $start]}] \
+        xpxn_window_pp_mv [expr {1000.0*$pair_swing}] \
+        xcm_window_pp_mv [expr {1000.0*$common_swing}] \
+        vbp_v [dict get $ends vbp] \
+        vgcg_v [dict get $ends vgcg] \
+        in_v [dict get $ends in] \
+        xcm_v [dict get $ends xcm] \
+        load3_ratio [lindex $ratios 0] \
+        load4_ratio [lindex $ratios 1]
 }
 
 # Run one kind from the command line

@@ -10,9 +10,13 @@ vsource emf 0 dc 0 ac 1
 set wr_singlescale
 set wr_vecnames
 
-* differential output, referred to the source
+* Sweep the differential output, referred to the source
 noise v(outp,outn) vsource dec 40 100meg 3g
 setplot noise1
 wrdata noise.dat inoise_spectrum
+
+* List each device's noise at 900 MHz for the budget
+noise v(outp,outn) vsource lin 1 900meg 900meg 1
+print all > contributions.txt
 .endc
 .end

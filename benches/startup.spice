@@ -4,34 +4,47 @@
 .include benches/fixture.spice
 xdut vdd 0 in ibias outp outn pribal
 
-* supply ramp, no input
+* Ramp the supply, no input
 vsupply supply 0 pwl(0 0 1u {vdd})
 vsource emf 0 dc 0
 
-* The cross-coupled loads relax for about a microsecond after the ramp (see the start-up note);
-* a tenth of a femtofarad on every node and 0.2 ns steps carry ngspice through their edges
-.options method=gear reltol=1e-4 cshunt=1e-16
+* Probe the load thresholds
+* Each probe is one 2 um finger of the 0.13 um loads, held by ideal copies of VDD, VBP and its
+* load's drain, so it sees that load's Vgs and Vds and draws nothing from the circuit.
+eprobe_source probe_s 0 vdd 0 1
+eprobe_gate probe_g 0 xdut.vbp 0 1
+eprobe_drain3 probe_d3 0 xdut.xp 0 1
+eprobe_drain4 probe_d4 0 xdut.xn 0 1
+xprobe3 probe_d3 probe_g probe_s probe_s sg13_lv_pmos w=2u l=0.13u ng=1 mm_ok=0
+xprobe4 probe_d4 probe_g probe_s probe_s sg13_lv_pmos w=2u l=0.13u ng=1 mm_ok=0
+
+.options method=gear reltol=1e-4
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(supply) i(vsupply) v(in) v(xdut.vbp) v(xdut.vgcg) @n.xdut.xcore.xm2.nsg13_lv_nmos[ids] @n.xdut.xbias.xm2r.nsg13_lv_nmos[ids]
+save v(outp) v(outn) v(in) v(vdd) @rsupply[i] @cdecap[i]
++ v(xdut.xp) v(xdut.xn) v(xdut.xcm) v(xdut.vbp) v(xdut.vgcg)
++ @n.xprobe3.nsg13_lv_pmos[vth] @n.xprobe4.nsg13_lv_pmos[vth]
+
+* Ramp the supply and run 5 us
+* The 0.2 ns limit carries ngspice through the relaxation edges near 1 us, where 0.5 ns
+* steps stop it on timestep too small at typ.
 tran 0.1n 5u 0 0.2n uic
 
-* bias points at the end of the run
-meas tran vbp_v find v(xdut.vbp) at=5u
-meas tran vgcg_v find v(xdut.vgcg) at=5u
-meas tran in_v find v(in) at=5u
-meas tran cs_current find @n.xdut.xcore.xm2.nsg13_lv_nmos[ids] at=5u
-meas tran replica_current find @n.xdut.xbias.xm2r.nsg13_lv_nmos[ids] at=5u
-let ratio = cs_current / (32 * replica_current)
-echo "cs_ratio = $&ratio"
-
-* export for measure.tcl
+* Export the records
 let outp = v(outp)
 let outn = v(outn)
-let supply = v(supply)
-let isupply = -i(vsupply)
-wrdata startup.dat outp outn supply isupply
+let xp = v(xdut.xp)
+let xn = v(xdut.xn)
+let xcm = v(xdut.xcm)
+let vbp = v(xdut.vbp)
+let vgcg = v(xdut.vgcg)
+let in = v(in)
+let vdd = v(vdd)
+let ichip = @rsupply[i] - @cdecap[i]
+let vt3 = @n.xprobe3.nsg13_lv_pmos[vth]
+let vt4 = @n.xprobe4.nsg13_lv_pmos[vth]
+wrdata startup.dat outp outn xp xn xcm vbp vgcg in vdd ichip vt3 vt4
 .endc
 .end

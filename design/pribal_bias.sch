@@ -4,180 +4,302 @@ K {}
 V {}
 S {}
 E {}
-T {pribal_bias} -400 -340 0 0 0.6 0.6 {}
-T {Written by design/draw_cells.tcl from its device table; edit the table there} -400 -400 0 0 0.3 0.3 {}
-C {iopin.sym} -380 -280 0 0 {name=p_vdd lab=VDD}
-C {iopin.sym} -380 -250 0 0 {name=p_vss lab=VSS}
-C {ipin.sym} -380 -220 0 0 {name=p_ibias lab=IBIAS}
-C {ipin.sym} -380 -190 0 0 {name=p_xcm lab=XCM}
-C {opin.sym} -380 -160 0 0 {name=p_vgcg lab=VGCG}
-C {opin.sym} -380 -130 0 0 {name=p_vbcs lab=VBCS}
-C {opin.sym} -380 -100 0 0 {name=p_vbp lab=VBP}
-C {opin.sym} -380 -70 0 0 {name=p_isink lab=ISINK}
-C {opin.sym} -380 -40 0 0 {name=p_vbf lab=VBF}
-T {Reference mirrors} 0 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -220 0 0 {name=N0 l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 -250 0 1 {name=l1 lab=IBIAS}
-C {lab_pin.sym} 20 -220 0 0 {name=l2 lab=IBIAS}
-C {lab_pin.sym} 60 -190 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 60 -220 0 1 {name=l4 lab=VSS}
-T {50 uA reference diode} 150 -240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -110 0 0 {name=N1 l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 -140 0 1 {name=l5 lab=PD}
-C {lab_pin.sym} 20 -110 0 0 {name=l6 lab=IBIAS}
-C {lab_pin.sym} 60 -80 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 60 -110 0 1 {name=l8 lab=VSS}
-T {50 uA to the PMOS diode} 150 -130 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 0 0 0 {name=N2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 -30 0 1 {name=l9 lab=REF}
-C {lab_pin.sym} 20 0 0 0 {name=l10 lab=IBIAS}
-C {lab_pin.sym} 60 30 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 60 0 0 1 {name=l12 lab=VSS}
-T {10 uA through RREF} 150 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 110 0 0 {name=N3 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 80 0 1 {name=l13 lab=TAIL}
-C {lab_pin.sym} 20 110 0 0 {name=l14 lab=IBIAS}
-C {lab_pin.sym} 60 140 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 60 110 0 1 {name=l16 lab=VSS}
-T {20 uA amplifier tail} 150 90 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 220 0 0 {name=P0 l=1u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 250 0 1 {name=l17 lab=PD}
-C {lab_pin.sym} 20 220 0 0 {name=l18 lab=PD}
-C {lab_pin.sym} 60 190 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 60 220 0 1 {name=l20 lab=VDD}
-T {PMOS diode, 50 uA} 150 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 330 0 0 {name=P1 l=1u w=8.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 360 0 1 {name=l21 lab=GR}
-C {lab_pin.sym} 20 330 0 0 {name=l22 lab=PD}
-C {lab_pin.sym} 60 300 0 1 {name=l23 lab=VDD}
-C {lab_pin.sym} 60 330 0 1 {name=l24 lab=VDD}
-T {44 uA, 1/32 of the CG current} 150 310 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 440 0 0 {name=P2 l=1u w=26u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 470 0 1 {name=l25 lab=BR}
-C {lab_pin.sym} 20 440 0 0 {name=l26 lab=PD}
-C {lab_pin.sym} 60 410 0 1 {name=l27 lab=VDD}
-C {lab_pin.sym} 60 440 0 1 {name=l28 lab=VDD}
-T {130 uA, 1/32 of the CS current} 150 420 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 550 0 0 {name=P3 l=1u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 580 0 1 {name=l29 lab=ISINK}
-C {lab_pin.sym} 20 550 0 0 {name=l30 lab=PD}
-C {lab_pin.sym} 60 520 0 1 {name=l31 lab=VDD}
-C {lab_pin.sym} 60 550 0 1 {name=l32 lab=VDD}
-T {50 uA to the sink diode in the core} 150 530 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 660 0 0 {name=P4 l=1u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 690 0 1 {name=l33 lab=FR}
-C {lab_pin.sym} 20 660 0 0 {name=l34 lab=PD}
-C {lab_pin.sym} 60 630 0 1 {name=l35 lab=VDD}
-C {lab_pin.sym} 60 660 0 1 {name=l36 lab=VDD}
-T {50 uA to the follower sink diode} 150 640 0 0 0.25 0.25 {}
-T {Replicas} 620 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 -220 0 0 {name=M1R l=0.18u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 -250 0 1 {name=l37 lab=GR}
-C {lab_pin.sym} 640 -220 0 0 {name=l38 lab=GR}
-C {lab_pin.sym} 680 -190 0 1 {name=l39 lab=INR}
-C {lab_pin.sym} 680 -220 0 1 {name=l40 lab=VSS}
-T {M1 over 32 at equal current density} 770 -240 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 660 -110 0 0 {name=RIN w=0.5u l=13u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 660 -140 0 0 {name=l41 lab=INR}
-C {lab_pin.sym} 660 -80 0 0 {name=l42 lab=VSS}
-T {6.8 kohm puts the replica source, and so IN, near 0.3 V} 770 -130 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 0 0 0 {name=M7R l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 -30 0 1 {name=l43 lab=BR}
-C {lab_pin.sym} 640 0 0 0 {name=l44 lab=VGCG}
-C {lab_pin.sym} 680 30 0 1 {name=l45 lab=YR}
-C {lab_pin.sym} 680 0 0 1 {name=l46 lab=VSS}
-T {M7 over 32} 770 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 110 0 0 {name=M2R l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 80 0 1 {name=l47 lab=YR}
-C {lab_pin.sym} 640 110 0 0 {name=l48 lab=BR}
-C {lab_pin.sym} 680 140 0 1 {name=l49 lab=VSS}
-C {lab_pin.sym} 680 110 0 1 {name=l50 lab=VSS}
-T {M2 over 32; the stack is diode-connected from the top} 770 90 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 220 0 0 {name=MF l=0.5u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 190 0 1 {name=l51 lab=FR}
-C {lab_pin.sym} 640 220 0 0 {name=l52 lab=FR}
-C {lab_pin.sym} 680 250 0 1 {name=l53 lab=VSS}
-C {lab_pin.sym} 680 220 0 1 {name=l54 lab=VSS}
-T {follower sinks over 24} 770 200 0 0 0.25 0.25 {}
-T {Common-mode amplifier} 1240 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 1280 -220 0 0 {name=RREF w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 -250 0 0 {name=l55 lab=VDD}
-C {lab_pin.sym} 1280 -190 0 0 {name=l56 lab=REF}
-T {21 kohm: reference 0.25 V under VDD} 1390 -240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -110 0 0 {name=MA l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -140 0 1 {name=l57 lab=DA}
-C {lab_pin.sym} 1260 -110 0 0 {name=l58 lab=XCM}
-C {lab_pin.sym} 1300 -80 0 1 {name=l59 lab=TAIL}
-C {lab_pin.sym} 1300 -110 0 1 {name=l60 lab=VSS}
-T {NMOS pair, weak inversion} 1390 -130 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MB l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 1 {name=l61 lab=DB}
-C {lab_pin.sym} 1260 0 0 0 {name=l62 lab=REF}
-C {lab_pin.sym} 1300 30 0 1 {name=l63 lab=TAIL}
-C {lab_pin.sym} 1300 0 0 1 {name=l64 lab=VSS}
-T {as MA} 1390 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 110 0 0 {name=PA l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 140 0 1 {name=l65 lab=DA}
-C {lab_pin.sym} 1260 110 0 0 {name=l66 lab=DA}
-C {lab_pin.sym} 1300 80 0 1 {name=l67 lab=VDD}
-C {lab_pin.sym} 1300 110 0 1 {name=l68 lab=VDD}
-T {mirror to the VBP pull-up} 1390 90 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 220 0 0 {name=PB l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 250 0 1 {name=l69 lab=DB}
-C {lab_pin.sym} 1260 220 0 0 {name=l70 lab=DB}
-C {lab_pin.sym} 1300 190 0 1 {name=l71 lab=VDD}
-C {lab_pin.sym} 1300 220 0 1 {name=l72 lab=VDD}
-T {as PA} 1390 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 330 0 0 {name=PC l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 360 0 1 {name=l73 lab=VBP}
-C {lab_pin.sym} 1260 330 0 0 {name=l74 lab=DA}
-C {lab_pin.sym} 1300 300 0 1 {name=l75 lab=VDD}
-C {lab_pin.sym} 1300 330 0 1 {name=l76 lab=VDD}
-T {as PA} 1390 310 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 440 0 0 {name=PD l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 470 0 1 {name=l77 lab=DN}
-C {lab_pin.sym} 1260 440 0 0 {name=l78 lab=DB}
-C {lab_pin.sym} 1300 410 0 1 {name=l79 lab=VDD}
-C {lab_pin.sym} 1300 440 0 1 {name=l80 lab=VDD}
-T {as PA} 1390 420 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 550 0 0 {name=ND l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 520 0 1 {name=l81 lab=DN}
-C {lab_pin.sym} 1260 550 0 0 {name=l82 lab=DN}
-C {lab_pin.sym} 1300 580 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 1300 550 0 1 {name=l84 lab=VSS}
-T {output mirror, wide for a low Vdsat, lets VBP go under 0.1 V} 1390 530 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 660 0 0 {name=NE l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 630 0 1 {name=l85 lab=VBP}
-C {lab_pin.sym} 1260 660 0 0 {name=l86 lab=DN}
-C {lab_pin.sym} 1300 690 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 1300 660 0 1 {name=l88 lab=VSS}
-T {as ND} 1390 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 770 0 0 {name=CBP model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 740 0 0 {name=l89 lab=VBP}
-C {lab_pin.sym} 1280 800 0 0 {name=l90 lab=VSS}
-T {3.75 pF; with CF3 and CF4, seen through RF3 and RF4, it sets the dominant pole of the common-mode loop} 1390 750 0 0 0.25 0.25 {}
-T {Output filters} 1860 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 1900 -220 0 0 {name=RFG w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 -250 0 0 {name=l91 lab=GR}
-C {lab_pin.sym} 1900 -190 0 0 {name=l92 lab=VGCG}
-T {52 kohm and 3.75 pF: 0.8 MHz} 2010 -240 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 -110 0 0 {name=CFG model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-C {lab_pin.sym} 1900 -140 0 0 {name=l93 lab=VGCG}
-C {lab_pin.sym} 1900 -80 0 0 {name=l94 lab=VSS}
-T {with RFG} 2010 -130 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1900 0 0 0 {name=RFB w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 -30 0 0 {name=l95 lab=BR}
-C {lab_pin.sym} 1900 30 0 0 {name=l96 lab=VBCS}
-T {VBCS filter, as RFG} 2010 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 110 0 0 {name=CFB model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-C {lab_pin.sym} 1900 80 0 0 {name=l97 lab=VBCS}
-C {lab_pin.sym} 1900 140 0 0 {name=l98 lab=VSS}
-T {with RFB} 2010 90 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1900 220 0 0 {name=RFF w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 190 0 0 {name=l99 lab=FR}
-C {lab_pin.sym} 1900 250 0 0 {name=l100 lab=VBF}
-T {VBF filter, as RFG} 2010 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 330 0 0 {name=CFF model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-C {lab_pin.sym} 1900 300 0 0 {name=l101 lab=VBF}
-C {lab_pin.sym} 1900 360 0 0 {name=l102 lab=VSS}
-T {with RFF} 2010 310 0 0 0.25 0.25 {}
+T {pribal_bias} 900 880 0 0 0.6 0.6 {}
+C {iopin.sym} -1400 -760 0 1 {name=p_vdd lab=VDD}
+C {iopin.sym} -1400 960 0 1 {name=p_vss lab=VSS}
+C {ipin.sym} -1400 -200 0 0 {name=p_ibias lab=IBIAS}
+C {ipin.sym} -1400 760 0 0 {name=p_xcm lab=XCM}
+C {ipin.sym} -1400 860 0 0 {name=p_vbps lab=VBPS}
+C {opin.sym} 1240 -460 0 0 {name=p_vgcg lab=VGCG}
+C {opin.sym} 1240 -320 0 0 {name=p_vbcs lab=VBCS}
+C {opin.sym} 1240 600 0 0 {name=p_vbp lab=VBP}
+C {opin.sym} 1240 -560 0 0 {name=p_isink lab=ISINK}
+C {opin.sym} 1240 -180 0 0 {name=p_vbf lab=VBF}
+
+N -1400 -760 -960 -760 {lab=VDD}
+N -960 -760 -640 -760 {lab=VDD}
+N -640 -760 -240 -760 {lab=VDD}
+N -240 -760 160 -760 {lab=VDD}
+N 160 -760 480 -760 {lab=VDD}
+N -960 -760 -960 -670 {lab=VDD}
+N -640 -760 -640 -670 {lab=VDD}
+N -240 -760 -240 -670 {lab=VDD}
+N 160 -760 160 -670 {lab=VDD}
+N 480 -760 480 -670 {lab=VDD}
+N -960 -670 -960 -640 {lab=VDD}
+N -640 -670 -640 -640 {lab=VDD}
+N -240 -670 -240 -640 {lab=VDD}
+N 160 -670 160 -640 {lab=VDD}
+N 480 -670 480 -640 {lab=VDD}
+N -1240 120 -1160 120 {lab=VSS}
+N -1160 120 -960 120 {lab=VSS}
+N -960 120 -640 120 {lab=VSS}
+N -640 120 -240 120 {lab=VSS}
+N -240 120 160 120 {lab=VSS}
+C {lab_pin.sym} -1240 120 0 0 {name=l1 lab=VSS}
+
+T {Reference mirrors} -1380 -300 0 0 0.4 0.4 {}
+N -1400 -200 -1160 -200 {lab=IBIAS}
+N -1160 -200 -1160 -100 {lab=IBIAS}
+N -1160 -100 -1160 -30 {lab=IBIAS}
+N -1160 -100 -1060 -100 {lab=IBIAS}
+N -1060 -100 -1060 0 {lab=IBIAS}
+N -1120 0 -1060 0 {lab=IBIAS}
+N -1060 0 -1000 0 {lab=IBIAS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1140 0 0 1 {name=N0 l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+N -1160 0 -1160 30 {lab=VSS}
+N -1160 30 -1160 120 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -980 0 0 0 {name=N1 l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+N -960 0 -960 30 {lab=VSS}
+N -960 30 -960 120 {lab=VSS}
+T {N0} -1170 -60 0 1 0.3 0.3 {}
+T {N1} -950 -60 0 0 0.3 0.3 {}
+T {N0 10u/1u, IBIAS diode
+N1 10u/1u, 50 uA to P0} -940 20 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -980 -640 0 0 {name=P0 l=1u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+N -1000 -640 -1020 -640 {lab=PD}
+N -1020 -640 -1020 -560 {lab=PD}
+N -1020 -560 -960 -560 {lab=PD}
+N -960 -610 -960 -560 {lab=PD}
+N -960 -560 -960 -30 {lab=PD}
+C {lab_wire.sym} -960 -300 0 0 {name=l2 lab=PD}
+T {P0 10u/1u diode} -940 -660 0 0 0.3 0.3 {}
+
+T {Replicas} -560 -140 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -660 -640 0 0 {name=P1 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} -680 -640 0 0 {name=l3 lab=PD}
+T {P1 8u/1u, 40 uA} -620 -660 0 0 0.3 0.3 {}
+N -640 -610 -640 -520 {lab=GR}
+N -640 -520 -640 -480 {lab=GR}
+N -640 -480 -640 -430 {lab=GR}
+N -700 -520 -640 -520 {lab=GR}
+N -700 -520 -700 -400 {lab=GR}
+N -700 -400 -680 -400 {lab=GR}
+N -640 -480 -340 -480 {lab=GR}
+N -340 -480 -340 -400 {lab=GR}
+N -340 -400 -280 -400 {lab=GR}
+C {lab_wire.sym} -640 -570 0 0 {name=l4 lab=GR}
+C {sg13g2_pr/sg13_lv_nmos.sym} -660 -400 0 0 {name=M1R l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} -640 -400 0 1 {name=l5 lab=VSS}
+T {M1R 12u/0.13u
+3 fingers of 4 um
+M1 over 40} -720 -440 0 1 0.3 0.3 {}
+N -640 -370 -640 -330 {lab=INR}
+C {lab_wire.sym} -640 -350 0 0 {name=l6 lab=INR}
+C {sg13g2_pr/rppd.sym} -640 -300 0 0 {name=RIN w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N -640 -270 -640 120 {lab=VSS}
+T {RIN 10 kohm holds IN
+near 0.4 V at typ} -540 -320 0 0 0.3 0.3 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 -640 0 0 {name=P2 l=1u w=52u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} -280 -640 0 0 {name=l7 lab=PD}
+T {P2 52u/1u, 260 uA} -220 -660 0 0 0.3 0.3 {}
+N -240 -610 -240 -520 {lab=BR}
+N -240 -520 -240 -430 {lab=BR}
+N -240 -520 -140 -520 {lab=BR}
+N -140 -520 -140 -220 {lab=BR}
+N -200 -220 -140 -220 {lab=BR}
+C {lab_wire.sym} -240 -570 0 0 {name=l8 lab=BR}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 -400 0 0 {name=M7R l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} -240 -400 0 1 {name=l9 lab=VSS}
+T {M7R 16u/0.13u, M7 over 16
+gate on GR, so the replica
+settles with its own feed
+during start-up} -120 -460 0 0 0.3 0.3 {}
+N -240 -370 -240 -250 {lab=YR}
+C {lab_wire.sym} -240 -310 0 0 {name=l10 lab=YR}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -220 0 1 {name=M2R l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+N -240 -220 -240 -190 {lab=VSS}
+N -240 -190 -240 120 {lab=VSS}
+T {M2R 32u/0.13u, M2 over 16
+diode at BR} -120 -250 0 0 0.3 0.3 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -640 0 0 {name=P4 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 120 -640 0 0 {name=l11 lab=PD}
+T {P4 8u/1u, 40 uA} 180 -660 0 0 0.3 0.3 {}
+N 160 -610 160 -320 {lab=FR}
+N 160 -320 160 -250 {lab=FR}
+N 160 -320 260 -320 {lab=FR}
+N 260 -320 260 -220 {lab=FR}
+N 200 -220 260 -220 {lab=FR}
+C {lab_wire.sym} 160 -450 0 0 {name=l12 lab=FR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -220 0 1 {name=MF l=2u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+N 160 -220 160 -190 {lab=VSS}
+N 160 -190 160 120 {lab=VSS}
+T {MF 1.6u/2u diode
+follower sinks over 25} 280 -260 0 0 0.3 0.3 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -640 0 0 {name=P3 l=1u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 440 -640 0 0 {name=l13 lab=PD}
+T {P3 20u/1u, 100 uA to
+the core sink diode} 500 -660 0 0 0.3 0.3 {}
+N 480 -610 480 -560 {lab=ISINK}
+N 480 -560 1240 -560 {lab=ISINK}
+
+T {Output filters} 760 -530 0 0 0.4 0.4 {}
+C {lab_pin.sym} 760 -460 0 0 {name=l14 lab=GR}
+N 760 -460 800 -460 {lab=GR}
+C {sg13g2_pr/rppd.sym} 830 -460 3 1 {name=RFG w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 860 -460 1000 -460 {lab=VGCG}
+N 1000 -460 1240 -460 {lab=VGCG}
+C {sg13g2_pr/cap_cmim.sym} 1000 -430 0 0 {name=CFG model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -400 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 760 -320 0 0 {name=l16 lab=BR}
+N 760 -320 800 -320 {lab=BR}
+C {sg13g2_pr/rppd.sym} 830 -320 3 1 {name=RFB w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 860 -320 1000 -320 {lab=VBCS}
+N 1000 -320 1240 -320 {lab=VBCS}
+C {sg13g2_pr/cap_cmim.sym} 1000 -290 0 0 {name=CFB model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -260 0 0 {name=l17 lab=VSS}
+C {lab_pin.sym} 760 -180 0 0 {name=l18 lab=FR}
+N 760 -180 800 -180 {lab=FR}
+C {sg13g2_pr/rppd.sym} 830 -180 3 1 {name=RFF w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 860 -180 1000 -180 {lab=VBF}
+N 1000 -180 1240 -180 {lab=VBF}
+C {sg13g2_pr/cap_cmim.sym} 1000 -150 0 0 {name=CFF model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -120 0 0 {name=l19 lab=VSS}
+T {52 kohm and 3.75 pF each
+0.8 MHz corner} 760 -80 0 0 0.3 0.3 {}
+
+N -1200 300 -1160 300 {lab=VDD}
+N -1160 300 -880 300 {lab=VDD}
+N -880 300 -680 300 {lab=VDD}
+N -680 300 -280 300 {lab=VDD}
+N -280 300 -80 300 {lab=VDD}
+C {lab_pin.sym} -1200 300 0 0 {name=l20 lab=VDD}
+N -1400 960 -1160 960 {lab=VSS}
+N -1160 960 -880 960 {lab=VSS}
+N -880 960 -80 960 {lab=VSS}
+N -80 960 80 960 {lab=VSS}
+N 80 960 300 960 {lab=VSS}
+N 300 960 640 960 {lab=VSS}
+
+T {Tracking reference} -1380 200 0 0 0.4 0.4 {}
+N -1160 300 -1160 350 {lab=VDD}
+C {sg13g2_pr/rppd.sym} -1160 380 0 0 {name=RT w=0.5u l=70u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N -1160 410 -1160 440 {lab=REF}
+C {lab_wire.sym} -1160 425 0 0 {name=l21 lab=REF}
+C {sg13g2_pr/rppd.sym} -1160 470 0 0 {name=RB w=0.5u l=130u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N -1160 500 -1160 530 {lab=VX}
+C {lab_wire.sym} -1160 515 0 0 {name=l22 lab=VX}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1180 560 0 0 {name=MR l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+N -1160 530 -1160 560 {lab=VX}
+C {lab_pin.sym} -1200 560 0 0 {name=l23 lab=VBPS}
+N -1160 590 -1160 960 {lab=VSS}
+T {MR} -1150 580 0 0 0.3 0.3 {}
+T {RT 0.5u x 70u, RB 0.5u x 130u
+MR 8u/0.13u, source and
+body on VX, gate on VBPS
+(VBP as the loads see it)
+REF sits 0.35 of the loads'
+overdrive under VDD} -1140 640 0 0 0.3 0.3 {}
+
+T {Common-mode amplifier} -860 200 0 0 0.4 0.4 {}
+N -880 300 -880 370 {lab=VDD}
+N -880 370 -880 400 {lab=VDD}
+N -680 300 -680 370 {lab=VDD}
+N -680 370 -680 400 {lab=VDD}
+N -280 300 -280 370 {lab=VDD}
+N -280 370 -280 400 {lab=VDD}
+N -80 300 -80 370 {lab=VDD}
+N -80 370 -80 400 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -860 400 0 1 {name=PD l=1u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+T {PD} -890 330 0 1 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 400 0 0 {name=PB l=1u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+T {PB} -670 330 0 0 0.3 0.3 {}
+N -840 400 -780 400 {lab=DB}
+N -780 400 -720 400 {lab=DB}
+N -780 400 -780 480 {lab=DB}
+N -780 480 -680 480 {lab=DB}
+N -680 430 -680 480 {lab=DB}
+N -680 480 -680 570 {lab=DB}
+C {lab_wire.sym} -750 480 0 0 {name=l24 lab=DB}
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 400 0 1 {name=PA l=1u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+T {PA} -290 330 0 1 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 400 0 0 {name=PC l=1u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+T {PC} -70 330 0 0 0.3 0.3 {}
+N -240 400 -180 400 {lab=DA}
+N -180 400 -120 400 {lab=DA}
+N -180 400 -180 480 {lab=DA}
+N -280 480 -180 480 {lab=DA}
+N -280 430 -280 480 {lab=DA}
+N -280 480 -280 570 {lab=DA}
+C {lab_wire.sym} -210 480 0 0 {name=l25 lab=DA}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 600 0 0 {name=MB l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} -720 600 0 0 {name=l26 lab=REF}
+C {lab_pin.sym} -680 600 0 1 {name=l27 lab=VSS}
+T {MB} -670 540 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 600 0 1 {name=MA l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} -240 600 0 1 {name=l28 lab=XCM}
+C {lab_pin.sym} -280 600 0 0 {name=l29 lab=VSS}
+T {MA} -290 540 0 1 0.3 0.3 {}
+N -680 630 -680 680 {lab=TAIL}
+N -680 680 -480 680 {lab=TAIL}
+N -480 680 -280 680 {lab=TAIL}
+N -280 630 -280 680 {lab=TAIL}
+N -480 680 -480 730 {lab=TAIL}
+C {lab_wire.sym} -580 680 0 0 {name=l30 lab=TAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 760 0 0 {name=N3 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} -520 760 0 0 {name=l31 lab=IBIAS}
+N -480 760 -480 790 {lab=VSS}
+N -480 790 -480 810 {lab=VSS}
+C {lab_pin.sym} -480 810 0 0 {name=l32 lab=VSS}
+T {N3} -470 700 0 0 0.3 0.3 {}
+T {PA..PD 10u/1u PMOS
+MA, MB 2u/0.5u NMOS pair
+N3 4u/1u, 20 uA tail} -640 420 0 0 0.3 0.3 {}
+
+N -880 430 -880 780 {lab=DN}
+N -880 780 -880 830 {lab=DN}
+N -880 780 -820 780 {lab=DN}
+N -820 780 -820 860 {lab=DN}
+N -840 860 -820 860 {lab=DN}
+N -820 860 -120 860 {lab=DN}
+C {lab_wire.sym} -700 860 0 0 {name=l33 lab=DN}
+C {sg13g2_pr/sg13_lv_nmos.sym} -860 860 0 1 {name=ND l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+T {ND} -890 800 0 1 0.3 0.3 {}
+N -880 860 -880 890 {lab=VSS}
+N -880 890 -880 960 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 860 0 0 {name=NE l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+T {NE} -70 800 0 0 0.3 0.3 {}
+N -80 860 -80 890 {lab=VSS}
+N -80 890 -80 960 {lab=VSS}
+T {ND, NE 8u/1u output mirror} -700 900 0 0 0.3 0.3 {}
+
+N -80 430 -80 600 {lab=VBP}
+N -80 600 -80 830 {lab=VBP}
+N -80 600 80 600 {lab=VBP}
+N 80 600 300 600 {lab=VBP}
+N 300 600 1240 600 {lab=VBP}
+C {lab_wire.sym} 200 600 0 0 {name=l34 lab=VBP}
+C {sg13g2_pr/cap_cmim.sym} 80 630 0 0 {name=CBP model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+N 80 660 80 960 {lab=VSS}
+T {CBP, dominant pole} 0 540 0 0 0.3 0.3 {}
+
+T {Start-up} 720 640 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 700 0 1 {name=MSU l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+T {MSU} 290 640 0 1 0.3 0.3 {}
+N 300 600 300 670 {lab=VBP}
+N 300 700 300 730 {lab=VSS}
+N 300 730 300 960 {lab=VSS}
+N 340 700 480 700 {lab=SU}
+N 480 700 640 700 {lab=SU}
+C {lab_wire.sym} 410 700 0 0 {name=l35 lab=SU}
+C {sg13g2_pr/cap_cmim.sym} 480 670 0 0 {name=CSU model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 480 640 0 0 {name=l36 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 670 0 0 {name=PSU l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+T {PSU} 650 675 0 0 0.3 0.3 {}
+C {lab_pin.sym} 640 640 0 1 {name=l37 lab=VDD}
+N 640 640 640 670 {lab=VDD}
+C {lab_pin.sym} 600 670 0 0 {name=l38 lab=VSS}
+N 640 700 640 770 {lab=SU}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 800 0 0 {name=NSU l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+T {NSU} 650 740 0 0 0.3 0.3 {}
+C {lab_pin.sym} 600 800 0 0 {name=l39 lab=VGCG}
+N 640 800 640 830 {lab=VSS}
+N 640 830 640 960 {lab=VSS}
+T {MSU 4u/0.13u pulls VBP to VSS while SU is high
+CSU 20u x 20u lifts SU with the supply ramp
+PSU 0.5u/2u, gate on VSS, holds it up
+NSU 1u/4u pulls it down once VGCG has arrived} 720 680 0 0 0.3 0.3 {}

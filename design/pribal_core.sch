@@ -4,131 +4,188 @@ K {}
 V {}
 S {}
 E {}
-T {pribal_core} -400 -340 0 0 0.6 0.6 {}
-T {Written by design/draw_cells.tcl from its device table; edit the table there} -400 -400 0 0 0.3 0.3 {}
-C {iopin.sym} -380 -280 0 0 {name=p_vdd lab=VDD}
-C {iopin.sym} -380 -250 0 0 {name=p_vss lab=VSS}
-C {iopin.sym} -380 -220 0 0 {name=p_in lab=IN}
-C {opin.sym} -380 -190 0 0 {name=p_xp lab=XP}
-C {opin.sym} -380 -160 0 0 {name=p_xn lab=XN}
-C {opin.sym} -380 -130 0 0 {name=p_xcm lab=XCM}
-C {ipin.sym} -380 -100 0 0 {name=p_vgcg lab=VGCG}
-C {ipin.sym} -380 -70 0 0 {name=p_vbcs lab=VBCS}
-C {ipin.sym} -380 -40 0 0 {name=p_vbp lab=VBP}
-C {ipin.sym} -380 -10 0 0 {name=p_isink lab=ISINK}
-C {ipin.sym} -380 20 0 0 {name=p_g4 lab=G4}
-C {opin.sym} -380 50 0 0 {name=p_f4 lab=F4}
-T {Common-gate stage and sink} 0 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 40 -220 0 0 {name=M1 l=0.18u w=256u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
-C {lab_pin.sym} 60 -250 0 1 {name=l1 lab=XP}
-C {lab_pin.sym} 20 -220 0 0 {name=l2 lab=VGCG}
-C {lab_pin.sym} 60 -190 0 1 {name=l3 lab=IN}
-C {lab_pin.sym} 60 -220 0 1 {name=l4 lab=VSS}
-T {1.4 mA; L of 0.18 um lowers gds1, which the DF multiplies into the input resistance} 150 -240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 40 -110 0 0 {name=M6 l=1u w=168u ng=84 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
-C {lab_pin.sym} 60 -140 0 1 {name=l5 lab=IN}
-C {lab_pin.sym} 20 -110 0 0 {name=l6 lab=G6}
-C {lab_pin.sym} 60 -80 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 60 -110 0 1 {name=l8 lab=VSS}
-T {1.4 mA sink; long channel keeps gm6 low, Vdsat under the 0.3 V at IN} 150 -130 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 0 0 0 {name=M5 l=1u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 -30 0 1 {name=l9 lab=ISINK}
-C {lab_pin.sym} 20 0 0 0 {name=l10 lab=ISINK}
-C {lab_pin.sym} 60 30 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 60 0 0 1 {name=l12 lab=VSS}
-T {diode, 1/28 of M6 for the 50 uA from the bias} 150 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 40 110 0 0 {name=R6 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 40 80 0 0 {name=l13 lab=ISINK}
-C {lab_pin.sym} 40 140 0 0 {name=l14 lab=G6}
-T {21 kohm with C6 keeps mirror noise off the sink gate} 150 90 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 40 220 0 0 {name=C6 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 40 190 0 0 {name=l15 lab=G6}
-C {lab_pin.sym} 40 250 0 0 {name=l16 lab=VSS}
-T {1.35 pF} 150 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 40 330 0 0 {name=CG model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 40 300 0 0 {name=l17 lab=VGCG}
-C {lab_pin.sym} 40 360 0 0 {name=l18 lab=VSS}
-T {VGCG decoupling at the CG and cascode gates} 150 310 0 0 0.25 0.25 {}
-T {Cascoded common-source stage} 620 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 660 -220 0 0 {name=M2 l=0.13u w=384u ng=192 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
-C {lab_pin.sym} 680 -250 0 1 {name=l19 lab=Y}
-C {lab_pin.sym} 640 -220 0 0 {name=l20 lab=G2}
-C {lab_pin.sym} 680 -190 0 1 {name=l21 lab=VSS}
-C {lab_pin.sym} 680 -220 0 1 {name=l22 lab=VSS}
-T {4.4 mA, 32 times the bias replica; no wider, its gate load sets S11 at 1.4 GHz} 770 -240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 660 -110 0 0 {name=M7 l=0.13u w=192u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos}
-C {lab_pin.sym} 680 -140 0 1 {name=l23 lab=XN}
-C {lab_pin.sym} 640 -110 0 0 {name=l24 lab=VGCG}
-C {lab_pin.sym} 680 -80 0 1 {name=l25 lab=Y}
-C {lab_pin.sym} 680 -110 0 1 {name=l26 lab=VSS}
-T {cascode: holds M2 drain where the replica drain sits and cuts Miller load on CIN} 770 -130 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 660 0 0 0 {name=CIN model=cap_cmim w=66u l=66u m=1 spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 0 {name=l27 lab=IN}
-C {lab_pin.sym} 660 30 0 0 {name=l28 lab=G2}
-T {6.5 pF, 8 times the 0.8 pF gate load of M2 and M7} 770 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 660 110 0 0 {name=RCS w=0.5u l=10u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 660 80 0 0 {name=l29 lab=VBCS}
-C {lab_pin.sym} 660 140 0 0 {name=l30 lab=G2}
-T {5.2 kohm, 4.6 MHz corner with CIN} 770 90 0 0 0.25 0.25 {}
-T {Triode loads and cross-coupling} 1240 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1280 -220 0 0 {name=M3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1 lvs_model=rfpmos}
-C {lab_pin.sym} 1300 -190 0 1 {name=l31 lab=XP}
-C {lab_pin.sym} 1260 -220 0 0 {name=l32 lab=G3}
-C {lab_pin.sym} 1300 -250 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 1300 -220 0 1 {name=l34 lab=VDD}
-T {1.4 mA at 0.25 V drop, triode; minimum L for bandwidth} 1390 -240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 1280 -110 0 0 {name=M4 l=0.13u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1 lvs_model=rfpmos}
-C {lab_pin.sym} 1300 -80 0 1 {name=l35 lab=XN}
-C {lab_pin.sym} 1260 -110 0 0 {name=l36 lab=G4}
-C {lab_pin.sym} 1300 -140 0 1 {name=l37 lab=VDD}
-C {lab_pin.sym} 1300 -110 0 1 {name=l38 lab=VDD}
-T {3.75 times M3: n = 3 plus the CG output conductance, for balance} 1390 -130 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 0 0 0 {name=CF3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 -30 0 0 {name=l39 lab=XN}
-C {lab_pin.sym} 1280 30 0 0 {name=l40 lab=G3}
-T {1.35 pF, over 10 times the M3 gate} 1390 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 110 0 0 {name=CF4 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 80 0 0 {name=l41 lab=XP}
-C {lab_pin.sym} 1280 140 0 0 {name=l42 lab=F4}
-T {4.1 pF, 3 times CF3; F4 and G4 meet at the top level, the DF loop-break point} 1390 90 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1280 220 0 0 {name=RF3 w=0.5u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 190 0 0 {name=l43 lab=G3}
-C {lab_pin.sym} 1280 250 0 0 {name=l44 lab=VBP}
-T {8.3 kohm, 14 MHz corner with CF3} 1390 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1280 330 0 0 {name=RF4 w=1.5u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 300 0 0 {name=l45 lab=F4}
-C {lab_pin.sym} 1280 360 0 0 {name=l46 lab=VBP}
-T {2.8 kohm, RF3 over 3} 1390 310 0 0 0.25 0.25 {}
-T {Common-mode sense and wire loads} 1860 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 1900 -220 0 0 {name=RCM1 w=0.5u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 -250 0 0 {name=l47 lab=XP}
-C {lab_pin.sym} 1900 -190 0 0 {name=l48 lab=XCM}
-T {50 kohm averaging pair} 2010 -240 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1900 -110 0 0 {name=RCM2 w=0.5u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 -140 0 0 {name=l49 lab=XN}
-C {lab_pin.sym} 1900 -80 0 0 {name=l50 lab=XCM}
-T {as RCM1} 2010 -130 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1900 -30 0 0 {name=l51 lab=IN}
-C {lab_pin.sym} 1900 30 0 0 {name=l52 lab=VSS}
-T {estimated wire loads} 2010 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 110 0 0 {name=CP2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1900 80 0 0 {name=l53 lab=XP}
-C {lab_pin.sym} 1900 140 0 0 {name=l54 lab=VSS}
-T {as CP1} 2010 90 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 220 0 0 {name=CP3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1900 190 0 0 {name=l55 lab=XN}
-C {lab_pin.sym} 1900 250 0 0 {name=l56 lab=VSS}
-T {as CP1} 2010 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 330 0 0 {name=CP4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1900 300 0 0 {name=l57 lab=G2}
-C {lab_pin.sym} 1900 360 0 0 {name=l58 lab=VSS}
-T {as CP1} 2010 310 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 440 0 0 {name=CP5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1900 410 0 0 {name=l59 lab=G3}
-C {lab_pin.sym} 1900 470 0 0 {name=l60 lab=VSS}
-T {as CP1} 2010 420 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 550 0 0 {name=CP6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1900 520 0 0 {name=l61 lab=G4}
-C {lab_pin.sym} 1900 580 0 0 {name=l62 lab=VSS}
-T {as CP1} 2010 530 0 0 0.25 0.25 {}
+T {pribal_core} 900 200 0 0 0.6 0.6 {}
+C {iopin.sym} -1240 -1000 0 1 {name=p_vdd lab=VDD}
+C {iopin.sym} -1240 300 0 1 {name=p_vss lab=VSS}
+C {iopin.sym} -1240 -200 0 1 {name=p_in lab=IN}
+C {opin.sym} 1240 -500 0 0 {name=p_xp lab=XP}
+C {opin.sym} 1240 -660 0 0 {name=p_xn lab=XN}
+C {opin.sym} 1240 -580 0 0 {name=p_xcm lab=XCM}
+C {ipin.sym} -1240 -940 0 0 {name=p_vgcg lab=VGCG}
+C {ipin.sym} -1240 -860 0 0 {name=p_vbcs lab=VBCS}
+C {ipin.sym} -1240 -900 0 0 {name=p_vbp lab=VBP}
+C {ipin.sym} -1240 -60 0 0 {name=p_isink lab=ISINK}
+C {ipin.sym} 380 -1100 1 0 {name=p_g4 lab=G4}
+C {opin.sym} 330 -1100 3 0 {name=p_c4 lab=C4}
+T {C4 and G4 meet at the top level,
+the DF loop-break point} 420 -1120 0 0 0.3 0.3 {}
+
+T {Triode loads and cross-coupling} -460 -1120 0 0 0.4 0.4 {}
+N -1240 -1000 -700 -1000 {lab=VDD}
+N -700 -1000 -560 -1000 {lab=VDD}
+N -700 -1000 -700 -850 {lab=VDD}
+N -560 -1000 -560 -850 {lab=VDD}
+N -560 -850 -560 -820 {lab=VDD}
+N 560 -1000 700 -1000 {lab=VDD}
+N 560 -1000 560 -850 {lab=VDD}
+N 560 -850 560 -820 {lab=VDD}
+N 700 -1000 700 -850 {lab=VDD}
+C {lab_pin.sym} 560 -1000 0 0 {name=l1 lab=VDD}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} -540 -820 0 1 {name=M3[1:2] l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1 lvs_model=rfpmos hide_texts=true}
+C {sg13g2_pr/rppd.sym} -700 -820 2 1 {name=R3 w=2u l=3.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {M3[1:2] XP load, 2 x 16u/0.13u
+8 fingers of 2 um, triode
+Rg 2.2 ohm est., 12.5 ohm simulated:
+25 ohm per unit
+R3 2u x 3.75u, 490 ohm, sets the balance} -740 -900 0 1 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 540 -820 0 0 {name=M4[1:4] l=0.13u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1 lvs_model=rfpmos hide_texts=true}
+C {sg13g2_pr/rppd.sym} 700 -820 2 1 {name=R4[1:3] w=2u l=3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {M4[1:4] XN load, 4 x 18u/0.13u
+9 fingers of 2 um, triode
+Rg 1.0 ohm est., 6.2 ohm simulated:
+25 ohm per unit
+R4 3 bars of 2u x 3u in parallel, 130 ohm} 800 -900 0 0 0.3 0.3 {}
+
+N -520 -820 -420 -820 {lab=G3}
+N -420 -820 -330 -820 {lab=G3}
+C {lab_wire.sym} -470 -820 0 0 {name=l2 lab=G3}
+C {sg13g2_pr/rppd.sym} -420 -850 2 1 {name=RF3 w=0.5u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -420 -880 0 0 {name=l3 lab=VBP}
+C {sg13g2_pr/cap_cmim.sym} -300 -820 1 1 {name=CF3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+T {RF3 8.3 kohm, CF3 1.35 pF
+14 MHz corner} -500 -790 0 0 0.3 0.3 {}
+N -270 -820 270 -620 {lab=XN}
+N -270 -620 270 -820 {lab=XP}
+C {sg13g2_pr/cap_cmim.sym} 300 -820 3 0 {name=CF4[1:2] model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+N 330 -1100 330 -820 {lab=C4}
+N 380 -1100 380 -820 {lab=G4}
+N 380 -820 420 -820 {lab=G4}
+N 420 -820 520 -820 {lab=G4}
+C {sg13g2_pr/rppd.sym} 420 -850 2 1 {name=RF4[1:2] w=0.5u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 -880 0 0 {name=l4 lab=VBP}
+T {CF4 2 x CF3
+RF4 RF3 / 2} 340 -790 0 0 0.3 0.3 {}
+
+N -700 -790 -700 -660 {lab=XP}
+N -700 -660 -560 -660 {lab=XP}
+N -560 -790 -560 -660 {lab=XP}
+N -560 -660 -560 -620 {lab=XP}
+N -560 -620 -560 -430 {lab=XP}
+N -560 -620 -270 -620 {lab=XP}
+C {lab_wire.sym} -420 -620 0 0 {name=l5 lab=XP}
+N 700 -790 700 -660 {lab=XN}
+N 560 -790 560 -660 {lab=XN}
+N 560 -660 560 -620 {lab=XN}
+N 560 -620 560 -430 {lab=XN}
+N 270 -620 560 -620 {lab=XN}
+N 560 -660 640 -660 {lab=XN}
+N 640 -660 700 -660 {lab=XN}
+N 700 -660 1120 -660 {lab=XN}
+N 640 -660 640 -630 {lab=XN}
+C {sg13g2_pr/cap_cmim.sym} 640 -600 0 0 {name=CXN model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 640 -570 0 0 {name=l_cxn lab=VSS}
+T {CXN 0.29 pF, slows XN
+towards XP's pole} 670 -640 0 0 0.25 0.25 {}
+N 1120 -660 1240 -660 {lab=XN}
+C {lab_wire.sym} 420 -620 0 0 {name=l6 lab=XN}
+
+T {Common-gate stage} -1100 -560 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} -540 -400 0 1 {name=M1[1:8] l=0.13u w=60u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos hide_texts=true}
+C {lab_pin.sym} -560 -400 0 0 {name=l7 lab=VSS}
+T {M1[1:8] CG, 8 x 60u/0.13u
+15 fingers of 4 um
+1.7 mA, gm1 29 mS at gm/Id 17
+Rg 0.7 ohm est., 5 ohm simulated:
+40 ohm per unit} -620 -500 0 1 0.3 0.3 {}
+N -520 -400 0 -400 {lab=VGCG}
+N 0 -400 520 -400 {lab=VGCG}
+C {lab_wire.sym} -300 -400 0 0 {name=l8 lab=VGCG}
+C {sg13g2_pr/cap_cmim.sym} 0 -370 0 0 {name=CG model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -340 0 0 {name=l9 lab=VSS}
+T {VGCG decoupling} 90 -380 0 0 0.3 0.3 {}
+N -560 -370 -560 -240 {lab=IN}
+N -560 -240 -560 -200 {lab=IN}
+N -560 -200 -560 -30 {lab=IN}
+N -1240 -200 -560 -200 {lab=IN}
+N -560 -240 -170 -240 {lab=IN}
+C {sg13g2_pr/sg13_lv_nmos.sym} -580 0 0 0 {name=M6[1:4] l=1u w=36u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} -560 0 0 1 {name=l10 lab=VSS}
+N -560 30 -560 60 {lab=S6}
+C {lab_wire.sym} -560 45 0 0 {name=l11 lab=S6}
+C {sg13g2_pr/rppd.sym} -560 90 0 0 {name=R6[1:6] w=2u l=2.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N -560 120 -560 300 {lab=VSS}
+T {M6[1:4] sink, 4 x 36u/1u, 9 fingers
+R6 6 bars in parallel, 52 ohm} -440 -10 0 0 0.3 0.3 {}
+
+T {Sink mirror} -1200 -140 0 0 0.4 0.4 {}
+N -1240 -60 -1040 -60 {lab=ISINK}
+N -1040 -60 -980 -60 {lab=ISINK}
+N -980 -60 -900 -60 {lab=ISINK}
+N -1040 -60 -1040 0 {lab=ISINK}
+N -1040 0 -1020 0 {lab=ISINK}
+N -980 -60 -980 -30 {lab=ISINK}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 0 0 0 {name=M5 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} -980 0 0 1 {name=l12 lab=VSS}
+N -980 30 -980 60 {lab=S5}
+C {lab_wire.sym} -980 45 0 0 {name=l13 lab=S5}
+C {sg13g2_pr/rppd.sym} -980 90 0 0 {name=R5 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N -980 120 -980 300 {lab=VSS}
+T {M5 8u/1u diode, 2 fingers
+R5 0.94 kohm, 18 x R6
+1:18 from the 100 uA ISINK} -1200 150 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} -870 -60 3 1 {name=RG6 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N -840 -60 -740 -60 {lab=G6}
+N -740 -60 -640 -60 {lab=G6}
+N -640 -60 -640 0 {lab=G6}
+N -640 0 -600 0 {lab=G6}
+C {lab_wire.sym} -690 -60 0 0 {name=l14 lab=G6}
+C {sg13g2_pr/cap_cmim.sym} -740 -30 0 0 {name=C6 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+N -740 0 -740 300 {lab=VSS}
+T {RG6 and C6: 28 ns
+filter on the sink gate} -920 -140 0 0 0.3 0.3 {}
+
+T {Cascoded common-source stage} 620 -540 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 540 -400 0 0 {name=M7[1:8] l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos hide_texts=true}
+C {lab_pin.sym} 560 -400 0 1 {name=l15 lab=VSS}
+T {M7[1:8] cascode, 8 x 32u/0.13u
+8 fingers of 4 um
+Rg 1.1 ohm est., 5 ohm simulated:
+40 ohm per unit} 620 -480 0 0 0.3 0.3 {}
+N 560 -370 560 -30 {lab=Y}
+C {lab_wire.sym} 560 -200 0 0 {name=l16 lab=Y}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 540 0 0 0 {name=M2[1:16] l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos hide_texts=true}
+N 560 0 560 30 {lab=VSS}
+T {M2[1:16] CS, 16 x 32u/0.13u
+8 fingers of 4 um
+4.3 mA, gm2 58 mS, n about 2
+Rg 0.6 ohm est., 2.5 ohm simulated:
+40 ohm per unit} 620 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} -140 -240 3 0 {name=CIN[1:6] model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+T {CIN 6 units, 8.1 pF, about 8 times
+the M2 and M7 gate load} -260 -210 0 0 0.3 0.3 {}
+N -110 -240 160 -240 {lab=G2}
+N 160 -240 160 0 {lab=G2}
+N 160 0 280 0 {lab=G2}
+N 280 0 520 0 {lab=G2}
+C {lab_wire.sym} 400 0 0 0 {name=l17 lab=G2}
+C {sg13g2_pr/rppd.sym} 280 30 2 1 {name=RCS w=0.5u l=10u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 280 60 0 0 {name=l18 lab=VBCS}
+T {5.2 kohm} 240 80 0 0 0.3 0.3 {}
+
+N -1240 300 -980 300 {lab=VSS}
+N -980 300 -740 300 {lab=VSS}
+N -740 300 -560 300 {lab=VSS}
+N -560 300 560 300 {lab=VSS}
+N 560 30 560 300 {lab=VSS}
+
+T {Common-mode sense} 940 -760 0 0 0.4 0.4 {}
+T {50 kohm averaging pair} 940 -725 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1120 -630 0 0 {name=RCM2 w=0.5u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 1120 -600 1120 -580 {lab=XCM}
+N 1000 -580 1120 -580 {lab=XCM}
+N 1120 -580 1240 -580 {lab=XCM}
+N 1000 -580 1000 -560 {lab=XCM}
+C {sg13g2_pr/rppd.sym} 1000 -530 2 1 {name=RCM1 w=0.5u l=96u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 920 -500 0 0 {name=l19 lab=XP}
+N 920 -500 1000 -500 {lab=XP}
+N 1000 -500 1240 -500 {lab=XP}

@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and again later from the
-specification alone. Each row is a failing case worked by hand, what it would
-break, what the design does about it, and where this project checks it. Rows
-11 to 13 come from the second reading. The rows of the specification named
-here run in CI through ``signoff/pribal.toml``, and whatever is still open is
-on ``signoff/pending``.
+The plan was reviewed before any circuit was drawn (rows 1 to 10), and the
+first circuit and the revised plan were reviewed again (rows 11 to 27). Each
+row is a failing case, what it would break, what the design does about it,
+and where this project checks it. The rows of the specification named here
+run in CI through ``signoff/pribal.toml`` and ``signoff/pribal_core.toml``,
+and whatever is still open is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -56,9 +56,11 @@ on ``signoff/pending``.
      - A load gate fixed by an open-loop replica drops VBP to 0.08 V at the
        slow corners.
      - breaks S11 and P1dB at slow_hot
-     - The common-mode loop replaces the open-loop replica. The rule VBP of at
-       least 0.25 V at the slow corners is not met by the first circuit.
-     - ``vbp_v`` printed by the startup bench; listed on ``signoff/pending``
+     - The common-mode loop replaces the open-loop replica, and its reference
+       tracks the loads' overdrive. VBP sits at 0.14 to 0.16 V at the slow
+       corners, under the rule's 0.1 V above the amplifier's floor.
+     - ``vbp_v`` printed by the startup bench; ``rule-vbp-slow`` on
+       ``signoff/pending``
    * - 7
      - VGCG = IN + VGS1 needs more than the supply at slow_cold.
      - costs a margin
@@ -82,32 +84,97 @@ on ``signoff/pending``.
      - A planted fault that draws M4 at M3's size kills every row at once, so
        it proves nothing.
      - weak fault
-     - Replaced by swapped common-mode amplifier inputs, caught by the start-up
-       transient.
-     - not built yet; listed on ``signoff/pending``
+     - Replaced by swapped common-mode amplifier inputs, caught by the tone
+       transient after the supply ramp.
+     - ``[[fault]]`` ``cm_inputs_swapped`` in ``signoff/pribal.toml``, which
+       must fail the ``function`` row
    * - 11
-     - A five-transistor common-mode amplifier with inputs near VDD cannot pull
-       VBP down to 0.25 V at slow_cold.
-     - breaks loop gain
-     - The amplifier is a current-mirror OTA with an NMOS output mirror, and
-       its output reaches about 0.05 V at the slow corners. There XCM still falls
-       to 0.70 to 0.77 V (schematic operating point, run by hand at both slow
-       corners), now because the loads are too narrow (see the note on the
-       slow corners), so the case stays open.
-     - ``vbp_v`` printed by the startup bench; ``cm_loop`` and ``loop_gain``
-       rows; ``rule-vbp-slow`` on ``signoff/pending``
+     - The first circuit ran a DF loop gain of 0.48 with gm1 of 20 mS. Its core gain fell from 26.5 dB at 100 MHz to 19.9 dB at 1.35 GHz, Re(Zin) from 110 to 42 ohm, and at ss and 1.08 V the pair relaxed.
+     - breaks NF, S11, loop gain and start-up at the slow corners
+     - Second operating point: gm1 about 29 mS at 1.7 mA, gain set by gm1 over the load conductance, DF loop gain 0.22 to 0.30 nominal. The 0.15 that the design rules ask at typical is not reached and is listed.
+     - ``loop_gain`` row; ``core_gain_400m_db``, ``core_gain_1g4_db``, ``rin_min_ohm`` and ``rin_max_ohm`` of the ac bench; ``rule-df-loop-typ`` on ``signoff/pending``
    * - 12
-     - Extraction drops ``rfmode``, so the extracted core loses gate
-       resistance and its noise reads low.
-     - wrong figure after layout
-     - The layout flow must set ``rfmode=1`` on every RF device of the
-       extracted netlist, and the noise bench must refuse a netlist without
-       it.
-     - not built yet; listed on ``signoff/pending``
+     - The loads were priced at a tenth of their noise. A triode PMOS makes about twice 4kT (gds + gm), and a current at XP reaches the output like one at IN.
+     - breaks NF at every corner
+     - Loads share their conductance with rppd bars, and the noise bench prints every budget term. NF is still about 5.8 dB at typical.
+     - ``nf`` row (open); the noise bench's ``excess_*`` figures
    * - 13
-     - P1dB taken from the gain over V(IN) hides compression at the input,
-       because the input resistance moves as the stage compresses.
+     - The kit's rfmode model gives every NMOS instance about 40 ohm of gate resistance whatever its fingers.
+     - wrong NF on the schematic, and a different one after extraction
+     - RF devices are unit instances (M2 as 16), each estimate is written beside its device, and the extracted netlist restores the same units with rfmode=1. Simulation carries 40 ohm over the unit count, above the geometric estimate.
+     - ``excess_cs_gate``; ``layout/restore_rfmode.tcl``; the noise budget fails on a netlist whose RF devices have no substrate network
+   * - 14
+     - A triode rule of Vds at 0.6 of the overdrive allows gm3 = 1.5 gds3, which puts the DF loop gain near 1.5.
+     - breaks loop gain and start-up
+     - A reference that tracks the loads' overdrive holds the ratio at 0.35 to 0.44 at every corner.
+     - ``load3_ratio`` and ``load4_ratio`` of the startup bench; ``loop_gain`` row
+   * - 15
+     - M4's gate capacitance, seen at XP through CF4 and its Cgd, droops the core by 1.7 to 3.4 dB at 1.4 GHz.
+     - breaks gain
+     - n near 2, minimum-length loads. The devices alone put about 0.8 pF on XP, over the 0.45 pF budget, and the core gain at 1.4 GHz falls 1.6 to 2.3 dB under its 400 MHz value. The gain row is met.
+     - ``gain`` row at both configurations; ``rule-node-capacitance`` on ``signoff/pending``
+   * - 16
+     - With IN at 0.4 V, VGCG reaches about 1.0 V at slow_cold, above VDD - 0.15 V.
+     - breaks the VGCG rule and the sink's margin
+     - RIN sets IN at 0.40 V at typical and 0.34 V at slow_cold, where VGCG is 0.90 V. The sink is degenerated by 52 ohm.
+     - ``vgcg_v`` and ``in_v`` of the startup bench at every corner
+   * - 17
+     - A shunt between XP and XN for the gain step meets node conductances that differ by n, giving 8.6 dB of imbalance in low gain.
+     - breaks the gain step's balance
+     - Switched loads beside each load in the 1:n ratio, with the reference switched with them.
+     - not built yet; ``gain-step`` on ``signoff/pending``
+   * - 18
+     - The start-up bench judged only the last microsecond of OUTP - OUTN, so the 13-cycle relaxation after the ramp and any common-mode oscillation went unseen.
+     - a missed oscillation
+     - The bench prints the largest XP - XN and XCM swing in any 50 ns window, with project rows on both.
+     - ``ramp_relaxation`` and ``ramp_common_mode`` rows
+   * - 19
+     - Each compression level was held 0.3 us while the common-mode loop and bias filters settle over about 0.2 us, so P1dB read about 0.4 dB optimistic.
      - wrong P1dB
-     - P1dB divides the differential fundamental by the source EMF. The
-       small-signal gain stays referred to V(IN).
-     - ``comp_cubic`` known-answer case; compression bench
+     - Levels in a loop of 1 us each, two windows per level that must agree within 0.05 dB, power from the measured EMF.
+     - ``p1db`` row; known-answer cases ``comp_settling``, ``comp_rising`` and ``comp_falling``
+   * - 20
+     - The loop-gain break at G4 also opened the common-mode loop, and its sweep started at 1 MHz.
+     - wrong loop gain
+     - The break sits in series with CF4, between C4 and G4, and the sweep starts at 1 kHz.
+     - ``loop_gain`` row
+   * - 21
+     - The common-mode margin read 164 degrees at slow_hot, where the DF loop had a return ratio of 2.2.
+     - a false pass
+     - The cmloop deck also opens the DF path and refuses a margin where the DF loop gain reaches one.
+     - ``cm_loop`` row; known-answer case ``cm_df``
+   * - 22
+     - S11 was taken from the current into IN, leaving the ESD pair out, and power was taken before the supply resistor.
+     - small errors in S11 and power
+     - S11 at the pad with the ESD pair inside, power at VDD with IBIAS included.
+     - ``s11`` and ``power`` rows
+   * - 23
+     - The schematics were device grids joined by labels, written by a script.
+     - unreadable topology
+     - Drawn xschem schematics with a symbol for each cell; the generator is gone.
+     - ``make schematic-png``
+   * - 24
+     - Switched PMOS devices alone as low-gain loads scale 1.6 times from typ to fast_cold and would starve the main loads.
+     - breaks the gain step at fast_cold
+     - Each switched branch is a PMOS switch in series with rppd.
+     - not built yet; ``gain-step`` on ``signoff/pending``
+   * - 25
+     - A reference that steps at once while the switch gates ramp leaves no device carrying the branch current on the way back to high gain.
+     - an astable state at each change
+     - The reference moves through an RC matched to the gates, VBP is clamped, the dwell is 4096 cycles.
+     - not built yet; ``gain-step`` and ``control-logic`` on ``signoff/pending``
+   * - 26
+     - Low-gain P1dB rises about 6 dB, not 12, because the CG device cuts off near -13.5 dBm.
+     - an unmet promise
+     - The low-gain P1dB row is to be set from that clip.
+     - not built yet; ``gain-step`` on ``signoff/pending``
+   * - 27
+     - In low gain Re(Zin) falls to about 27 ohm at fast_cold, so S11 is near -9.8 dB at 1.4 GHz.
+     - eats the S11 margin in low gain
+     - The low-gain S11 row is to be taken at fast_cold and 1.4 GHz, ESD included.
+     - not built yet; ``gain-step`` on ``signoff/pending``
+   * - 28
+     - With the tracking reference, the common-mode bench opened the loop at the bias output while the reference's copy of the loads took VBP inside the cell, so the bench read 2.6 dB of loop gain.
+     - a wrong margin
+     - pribal_bias senses VBP through its own input VBPS, joined to VBP at the top level, so the break opens both paths.
+     - ``cm_loop`` row

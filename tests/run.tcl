@@ -101,6 +101,15 @@ proc fails {name body} {
     }
 }
 
+# Expect an error whose message matches a pattern
+proc fails_with {name pattern body} {
+    if {[catch {uplevel #0 $body} message]} {
+        record $name [string match $pattern $message] error "error $pattern" - [brief $message]
+    } else {
+        record $name 0 [show $message] "error $pattern" -
+    }
+}
+
 # Run each deck once in its own folder
 
 array set simulated {}
@@ -139,6 +148,16 @@ proc simulate {deck {kit 0}} {
     return $dir
 }
 
+# Copy a data case into its own folder under the name measure.tcl reads
+proc data_case {case target} {
+    global cases_dir build_dir
+    set dir [file join $build_dir $case]
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join $cases_dir $case.txt] [file join $dir $target]
+    return $dir
+}
+
 # Measure each kind once per folder
 
 array set measured {}
@@ -147,7 +166,12 @@ proc figures {kind deck args} {
     global measured
     set key [list $kind $deck {*}$args]
     if {![info exists measured($key)]} {
-        set measured($key) [measure::$kind [simulate $deck] {*}$args]
+        if {$kind eq "budget"} {
+            set dir [data_case $deck contributions.txt]
+        } else {
+            set dir [simulate $deck]
+        }
+        set measured($key) [measure::$kind $dir {*}$args]
     }
     return $measured($key)
 }
@@ -299,6 +323,16 @@ proc zero_vector {path name} {
     write_rows $path $zeroed
 }
 
+proc fill_vector {path name value} {
+    set rows [read_rows $path]
+    set column [lsearch -exact [lindex $rows 0] $name]
+    set filled [list [lindex $rows 0]]
+    foreach row [lrange $rows 1 end] {
+        lappend filled [lreplace $row $column $column $value]
+    }
+    write_rows $path $filled
+}
+
 proc drop_last_field {path} {
     set rows [read_rows $path]
     lset rows end [lrange [lindex $rows end] 0 end-1]
@@ -317,10 +351,30 @@ proc keep_rows {path condition} {
     write_rows $path $kept
 }
 
+# Replace one field of the data row nearest a scale value
+proc replace_near {path x column value} {
+    set rows [read_rows $path]
+    set best 1
+    for {set row 1} {$row < [llength $rows]} {incr row} {
+        if {abs([lindex $rows $row 0] - $x) < abs([lindex $rows $best 0] - $x)} {
+            set best $row
+        }
+    }
+    lset rows $best $column $value
+    write_rows $path $rows
+}
+
 proc replace_field {path row column value} {
     set rows [read_rows $path]
     lset rows $row $column $value
     write_rows $path $rows
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 proc write_text {path text} {
@@ -329,13 +383,88 @@ proc write_text {path text} {
     close $channel
 }
 
-# Index of a compression run, sorted by power
+# Labels of a compression run, as power and record, sorted by power
 proc index_entries {dir} {
-    lsort -real -index 0 [read_rows [file join $dir compression.idx]]
+    lsort -real -index 0 [lmap row [read_rows [file join $dir labels.txt]] {lreverse $row}]
 }
 
 proc write_index {dir entries} {
-    write_text [file join $dir compression.idx] [join [lmap entry $entries {join $entry " "}] \n]\n
+    write_text [file join $dir compression.idx] [join [lmap entry $entries {lindex $entry 1}] \n]\n
+}
+
+# Measured and labelled powers, worst difference
+proc power_error {deck} {
+    set dir [simulate $deck]
+    set labels {}
+    foreach entry [index_entries $dir] {
+        dict set labels [file join $dir [lindex $entry 1]] [lindex $entry 0]
+    }
+    set worst 0.0
+    foreach level [measure::compression_sweep $dir 900e6 50.0 0.05] {
+        lassign $level power gain common record
+        set worst [expr {max($worst, abs($power - [dict get $labels $record]))}]
+    }
+    return $worst
+}
+
+# Name = value lines of a printed noise plot
+proc read_print {path} {
+    set channel [open $path r]
+    set lines [lsearch -all -inline -not -exact [split [read $channel] \n] ""]
+    close $channel
+    return $lines
+}
+
+proc write_print {path lines} {
+    write_text $path [join $lines \n]\n
+}
+
+proc edit_print {path script} {
+    set lines {}
+    foreach line [read_print $path] {
+        regexp {^(.*\S)\s+=\s+(\S+)$} $line -> name value
+        set keep 1
+        eval $script
+        if {$keep} {
+            lappend lines "$name = $value"
+        }
+    }
+    write_print $path $lines
+}
+
+# Zero one part of a device and give the device the total of the rest
+proc zero_part {path device part} {
+    set sum 0.0
+    set parsed {}
+    foreach line [read_print $path] {
+        regexp {^(.*\S)\s+=\s+(\S+)$} $line -> name value
+        if {$name eq "${device}_$part"} {
+            set value 0.0
+        }
+        if {[string range $name 0 [string length $device]] eq "${device}_"} {
+            set sum [expr {$sum + $value*$value}]
+        }
+        lappend parsed [list $name $value]
+    }
+    set lines {}
+    foreach pair $parsed {
+        lassign $pair name value
+        if {$name eq $device} {
+            set value [expr {sqrt($sum)}]
+        }
+        lappend lines "$name = $value"
+    }
+    write_print $path $lines
+}
+
+proc budget_variant {name edits} {
+    set dir [file join $::build_dir $name]
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join [data_case budget_terms contributions.txt] contributions.txt] $dir
+    set path [file join $dir contributions.txt]
+    eval $edits
+    return $dir
 }
 
 # Work out the answers
@@ -428,6 +557,79 @@ proc quintic_p1db {powers} {
 
 proc index_powers {deck} {
     lmap entry [index_entries [simulate $deck]] {lindex $entry 0}
+}
+
+# Return ratio of a transconductor into a 1 kohm tank of Q 1 tuned to peak
+proc tank_loop {f gain peak} {
+    set x [expr {$f/$peak - $peak/$f}]
+    divide [list [expr {$gain*1e-3}] 0.0] [list 1e-3 [expr {1e-3*$x}]]
+}
+
+# Largest peak-to-peak over windows with an edge on a sample, by brute force
+proc brute_swing {times values span} {
+    set best 0.0
+    set count [llength $times]
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    foreach anchor $times {
+        foreach edges [list [list $anchor [expr {$anchor + $span}]] [list [expr {$anchor - $span}] $anchor]] {
+            lassign $edges low high
+            if {$low < $first || $high > $last} {
+                continue
+            }
+            set inside [list [measure::interpolate $times $values $low] [measure::interpolate $times $values $high]]
+            foreach t $times value $values {
+                if {$t >= $low && $t <= $high} {
+                    lappend inside $value
+                }
+            }
+            set best [expr {max($best, [tcl::mathfunc::max {*}$inside] - [tcl::mathfunc::min {*}$inside])}]
+        }
+    }
+    return $best
+}
+
+# A random walk on an uneven grid, seeded
+proc random_walk {count seed} {
+    expr {srand($seed)}
+    set times {}
+    set values {}
+    set t 0.0
+    set value 0.0
+    for {set i 0} {$i < $count} {incr i} {
+        lappend times $t
+        lappend values $value
+        set t [expr {$t + 1e-9*(0.2 + rand())}]
+        set value [expr {$value + rand() - 0.5}]
+    }
+    list $times $values
+}
+
+proc window_swing_error {count seed span} {
+    lassign [random_walk $count $seed] times values
+    set start [lindex $times 7]
+    set tail [measure::tail $times $values $start]
+    set expected [brute_swing {*}$tail $span]
+    expr {abs([measure::window_swing $times $values $start $span walk] - $expected)}
+}
+
+# Real part of a parallel R C and of a series R with a parallel R L
+proc shunt_rc_resistance {f} {
+    set x [expr {2.0*$::pi*$f*100.0*1e-12}]
+    expr {100.0/(1.0 + $x*$x)}
+}
+
+proc series_rl_resistance {f} {
+    set x [expr {2.0*$::pi*$f*10e-9}]
+    expr {20.0 + 80.0*$x*$x/(6400.0 + $x*$x)}
+}
+
+proc core_lowpass_db {f} {
+    expr {[db20 6.0] + [lowpass_db $f] - 20.0}
+}
+
+proc core_highpass_db {f} {
+    expr {[db20 6.0] + [highpass_db $f] - 20.0}
 }
 
 # Return ratio of one transconductor into 100 || 1p and 300 || 2p
@@ -542,6 +744,62 @@ foreach deck {nf_pad_25c nf_pad_85c} {
 near nf_term_25c.rs_100 0.002 {10.0*log10(1.5)} {figure noise nf_term_25c nf_max_db -rs 100}
 near rppd_noise.thermal 0.01 1.0 {rppd_ratio}
 
+# Noise budget on a printed noise plot with known shares, F - 1 = 1.53
+# xm2 comes as two bus units and xm7 as two suffixed units, xr4 and xr5 are
+# absent, and xm2 leaves 0.003 in parts of no xm2 row to other.
+foreach {term share} {
+    load_m3 0.40 load_m4 0.20 cs_channel 0.18 cs_gate 0.05 cs_substrate 0.08
+    sink 0.37 cg_residue 0.08 cascode 0.04 followers 0.08 other 0.05
+} {
+    near budget_terms.$term 1e-5 $share "figure budget budget_terms excess_$term"
+}
+near budget_no_xr3.load_m3 1e-5 0.30 {
+    dict get [measure::budget [budget_variant budget_no_xr3 {
+        edit_print $path {set name [string map {xcore.xr3 xcore.xq3} $name]}
+    }]] excess_load_m3
+}
+near budget_no_xr3.other 1e-5 0.15 {dict get [measure::budget [file join $build_dir budget_no_xr3]] excess_other}
+near budget_upper_case.load_m4 1e-5 0.20 {
+    dict get [measure::budget [budget_variant budget_upper_case {
+        edit_print $path {set name [string map {xcore.xm4 XCORE.XM4} $name]}
+    }]] excess_load_m4
+}
+near budget_output_high.sink 1e-5 {0.37/1.003**2} {
+    dict get [measure::budget [budget_variant budget_output_high {
+        edit_print $path {if {$name eq "onoise_spectrum"} {set value [expr {$value*1.003}]}}
+    }]] excess_sink
+}
+fails_with budget_output_higher.sum "*terms add up to*" {
+    measure::budget [budget_variant budget_output_higher {
+        edit_print $path {if {$name eq "onoise_spectrum"} {set value [expr {$value*1.007}]}}
+    }]
+}
+fails_with budget_no_rgate.rfmode "*xm7_2*no rgate noise*rfmode*" {
+    measure::budget [budget_variant budget_no_rgate {
+        zero_part $path onoise_n.xdut.xcore.xm7_2.nsg13_lv_nmos rgate
+    }]
+}
+fails_with budget_no_rbulk.rfmode "*xm1.*no rbulk noise*rfmode*" {
+    measure::budget [budget_variant budget_no_rbulk {
+        zero_part $path onoise_n.xdut.xcore.xm1.nsg13_lv_nmos rbulk
+    }]
+}
+fails_with budget_no_xm6.pattern "*no device matches xcore.xm6*" {
+    measure::budget [budget_variant budget_no_xm6 {
+        edit_print $path {set name [string map {xcore.xm6 xcore.xq6} $name]}
+    }]
+}
+fails_with budget_no_followers.pattern "*no device matches xfollower.*" {
+    measure::budget [budget_variant budget_no_followers {
+        edit_print $path {set name [string map {xfollower. xfollow.} $name]}
+    }]
+}
+fails_with budget_part_changed.parts "*parts of*add up*" {
+    measure::budget [budget_variant budget_part_changed {
+        edit_print $path {if {$name eq "onoise_n.xdut.xcore.xm6.nsg13_lv_nmos_idid"} {set value [expr {$value*1.01}]}}
+    }]
+}
+
 # Gain, match, balance
 
 near ac_ideal.gain_min_db 1e-4 {[db20 6.0]} {figure ac ac_ideal gain_min_db}
@@ -557,6 +815,12 @@ near ac_swap.s11_real 1e-6 {-1.0/3.0} {s11_real ac_swap}
 near ac_swap.z0_100 1e-4 {[db20 0.6]} {figure ac ac_swap s11_max_db -z0 100}
 near ac_swap.imbalance_max_db 1e-4 {[db20 2.0]} {figure ac ac_swap imbalance_max_db}
 below ac_matched.s11_max_db -40.0 {figure ac ac_matched s11_max_db}
+near ac_ideal.core_gain_400m_db 1e-4 {[db20 4.5]} {figure ac ac_ideal core_gain_400m_db}
+near ac_ideal.core_gain_1g4_db 1e-4 {[db20 4.5]} {figure ac ac_ideal core_gain_1g4_db}
+near ac_ideal.rin_min_ohm 1e-4 100.0 {figure ac ac_ideal rin_min_ohm}
+near ac_ideal.rin_max_ohm 1e-4 100.0 {figure ac ac_ideal rin_max_ohm}
+near ac_swap.rin_min_ohm 1e-4 25.0 {figure ac ac_swap rin_min_ohm}
+near ac_matched.rin_max_ohm 1e-4 50.0 {figure ac ac_matched rin_max_ohm}
 
 # Worst of band
 
@@ -572,11 +836,60 @@ near phase_lag.imbalance_max_db 1e-4 {[db20 2.0]} {figure ac phase_lag imbalance
 near phase_lead.phase_error_max_deg 1e-3 {0.5*([allpass_degrees 1.3e9] + [allpass_degrees 1.5e9])} {figure ac phase_lead phase_error_max_deg}
 near phase_lead.gain_min_db 1e-3 {0.5*([allpass_gain_db 1.3e9] + [allpass_gain_db 1.5e9])} {figure ac phase_lead gain_min_db}
 
+# Core gain at the band edges, input resistance falling and rising across the band
+near lowpass_on.core_gain_400m_db 1e-3 {[core_lowpass_db 0.4e9]} {figure ac lowpass_on core_gain_400m_db}
+near lowpass_on.core_gain_1g4_db 1e-3 {[core_lowpass_db 1.4e9]} {figure ac lowpass_on core_gain_1g4_db}
+near lowpass_off.core_gain_400m_db 1e-3 {0.5*([core_lowpass_db 0.3e9] + [core_lowpass_db 0.5e9])} {figure ac lowpass_off core_gain_400m_db}
+near lowpass_off.core_gain_1g4_db 1e-3 {0.5*([core_lowpass_db 1.3e9] + [core_lowpass_db 1.5e9])} {figure ac lowpass_off core_gain_1g4_db}
+near highpass_on.core_gain_400m_db 1e-3 {[core_highpass_db 0.4e9]} {figure ac highpass_on core_gain_400m_db}
+near highpass_on.core_gain_1g4_db 1e-3 {[core_highpass_db 1.4e9]} {figure ac highpass_on core_gain_1g4_db}
+near phase_lag.core_gain_1g4_db 1e-4 {[db20 4.0]} {figure ac phase_lag core_gain_1g4_db}
+near lowpass_on.rin_min_ohm 1e-4 {[shunt_rc_resistance 1.4e9]} {figure ac lowpass_on rin_min_ohm}
+near lowpass_on.rin_max_ohm 1e-4 {[shunt_rc_resistance 0.4e9]} {figure ac lowpass_on rin_max_ohm}
+near lowpass_off.rin_min_ohm 1e-4 {0.5*([shunt_rc_resistance 1.3e9] + [shunt_rc_resistance 1.5e9])} {figure ac lowpass_off rin_min_ohm}
+near lowpass_off.rin_max_ohm 1e-4 {0.5*([shunt_rc_resistance 0.3e9] + [shunt_rc_resistance 0.5e9])} {figure ac lowpass_off rin_max_ohm}
+near highpass_on.rin_min_ohm 1e-4 {[series_rl_resistance 0.4e9]} {figure ac highpass_on rin_min_ohm}
+near highpass_on.rin_max_ohm 1e-4 {[series_rl_resistance 1.4e9]} {figure ac highpass_on rin_max_ohm}
+near highpass_off.rin_min_ohm 1e-4 {0.5*([series_rl_resistance 0.3e9] + [series_rl_resistance 0.5e9])} {figure ac highpass_off rin_min_ohm}
+near highpass_off.rin_max_ohm 1e-4 {0.5*([series_rl_resistance 1.3e9] + [series_rl_resistance 1.5e9])} {figure ac highpass_off rin_max_ohm}
+
 # Tone gain
 
 near tone_ideal.gain_db 0.002 {[db20 6.0]} {figure tone tone_ideal gain_db}
 near tone_two.gain_db 0.002 {[db20 6.0]} {figure tone tone_two gain_db}
 near tone_two.gain_db_450m 0.002 {[db20 2.0]} {figure tone tone_two gain_db -freq 450e6}
+
+# Bias before the tone: the time since VBP and XCM last entered 5 mV of their values
+# VBP enters at 0.72 us and XCM at 0.45 us of a record that ends at 2 us.
+near tone_ideal.bias_settled_us 0.011 1.28 {figure tone tone_ideal bias_settled_us}
+near tone_ideal.vbp_4mv_late 0.011 1.28 {
+    set dir [variant tone_vbp_4mv tone_ideal]
+    replace_near $dir/bias.dat 1.5e-6 1 0.154
+    dict get [measure::tone $dir] bias_settled_us
+}
+near tone_ideal.vbp_6mv_late 0.012 0.5 {
+    set dir [variant tone_vbp_6mv tone_ideal]
+    replace_near $dir/bias.dat 1.5e-6 1 0.156
+    dict get [measure::tone $dir] bias_settled_us
+}
+near tone_ideal.vbp_6mv_late_gain 0.002 {[db20 6.0]} {
+    dict get [measure::tone [file join $build_dir tone_vbp_6mv]] gain_db
+}
+near tone_ideal.xcm_6mv_late 0.012 0.5 {
+    set dir [variant tone_xcm_6mv tone_ideal]
+    replace_near $dir/bias.dat 1.5e-6 2 0.894
+    dict get [measure::tone $dir] bias_settled_us
+}
+near tone_ideal.bump_before_hold 0.012 1.1 {
+    set dir [variant tone_bump_early tone_ideal]
+    replace_near $dir/bias.dat 0.9e-6 1 0.2
+    dict get [measure::tone $dir] bias_settled_us
+}
+near tone_ideal.bump_inside_hold 0.012 0.9 {
+    set dir [variant tone_bump_late tone_ideal]
+    replace_near $dir/bias.dat 1.1e-6 1 0.2
+    dict get [measure::tone $dir] bias_settled_us
+}
 
 # Compression
 
@@ -586,7 +899,7 @@ near comp_cubic.xcm_shift_mv 0.005 {1e6*([watts -25.0] - [watts -40.0])} {figure
 near comp_expand.expansion_max_db 0.002 {[quintic_expansion [index_powers comp_expand]]} {figure compression comp_expand expansion_max_db}
 near comp_expand.p1db_dbm 0.01 {[quintic_p1db [index_powers comp_expand]]} {figure compression comp_expand p1db_dbm}
 near comp_expand.xcm_shift_mv 0.005 {-1e6*([watts -24.7] - [watts -40.0])} {figure compression comp_expand xcm_shift_mv}
-near comp_cubic_low.p1db_dbm 1e-9 -21.0 {
+near comp_cubic_low.p1db_dbm 2e-3 -21.0 {
     set dir [variant comp_cubic_low comp_cubic]
     write_index $dir [lmap entry [index_entries $dir] {
         if {[lindex $entry 0] > -20.0} continue
@@ -595,14 +908,23 @@ near comp_cubic_low.p1db_dbm 1e-9 -21.0 {
     dict get [measure::compression $dir] p1db_dbm
 }
 near comp_cubic_low.lower_bound_note 0 1 {lower_bound_notes [file join $build_dir comp_cubic_low]}
+below comp_cubic.power_from_emf 2e-3 {power_error comp_cubic}
+below comp_expand.power_from_emf 2e-3 {power_error comp_expand}
+
+# Settling between the last two windows of a level
+near comp_settling.expansion_max_db 1e-4 0.0 {figure compression comp_settling expansion_max_db}
+near comp_settling.settle_0_045 1e-4 0.0 {figure compression comp_settling expansion_max_db -settle 0.045}
+fails_with comp_settling.settle_0_035 "*not settled*" {figures compression comp_settling -settle 0.035}
+fails_with comp_rising.not_settled "*not settled*" {figures compression comp_rising}
+fails_with comp_falling.not_settled "*not settled*" {figures compression comp_falling}
 
 # Loop gain
 
-near loop_neg.loop_gain_max 1e-4 {[magnitude [single_loop 1e6 1]]} {figure loopgain loop_neg loop_gain_max}
-near loop_neg.loop_gain_900m 1e-4 {[magnitude [single_loop 9e8 1]]} {figure loopgain loop_neg loop_gain_900m}
+near loop_neg.loop_gain_max 1e-4 {[magnitude [single_loop 1e6 1]]} {figure loopgain loop_neg loop_gain_max -fmin 1e6}
+near loop_neg.loop_gain_900m 1e-4 {[magnitude [single_loop 9e8 1]]} {figure loopgain loop_neg loop_gain_900m -fmin 1e6}
 near loop_neg.low_real 1e-4 0.75 {low_ratio loop_neg}
 near loop_neg.return_ratio 1e-4 0.0 {ratio_error loop_neg {apply {f {single_loop $f 1}}}}
-near loop_pos.loop_gain_max 1e-4 {[magnitude [single_loop 1e6 -1]]} {figure loopgain loop_pos loop_gain_max}
+near loop_pos.loop_gain_max 1e-4 {[magnitude [single_loop 1e6 -1]]} {figure loopgain loop_pos loop_gain_max -fmin 1e6}
 near loop_pos.low_real 1e-4 -0.75 {low_ratio loop_pos}
 near loop_pos.return_ratio 1e-4 0.0 {ratio_error loop_pos {apply {f {single_loop $f -1}}}}
 fails loop_neg.cmloop_below_unity {figures cmloop loop_neg}
@@ -610,13 +932,50 @@ fails loop_neg.cmloop_below_unity {figures cmloop loop_neg}
 near loop_2pole.phase_margin_deg 0.05 {[lindex [poles_margin 100.0 {1e6 1e8} 1] 0]} {figure cmloop loop_2pole phase_margin_deg}
 near loop_2pole.unity_mhz 0.08 {[lindex [poles_margin 100.0 {1e6 1e8} 1] 1]} {figure cmloop loop_2pole unity_mhz}
 near loop_2pole.loop_gain_dc_db 1e-3 {[db20 [magnitude [poles_loop 1e4 100.0 {1e6 1e8}]]]} {figure cmloop loop_2pole loop_gain_dc_db}
-near loop_2pole.loop_gain_900m 2e-6 {[dec_grid_900m 100.0 {1e6 1e8}]} {figure loopgain loop_2pole loop_gain_900m}
-near loop_2pole.loop_gain_max 1e-3 {[magnitude [poles_loop 1e6 100.0 {1e6 1e8}]]} {figure loopgain loop_2pole loop_gain_max}
+near loop_2pole.loop_gain_900m 2e-6 {[dec_grid_900m 100.0 {1e6 1e8}]} {figure loopgain loop_2pole loop_gain_900m -fmin 1e6}
+near loop_2pole.loop_gain_max 1e-3 {[magnitude [poles_loop 1e6 100.0 {1e6 1e8}]]} {figure loopgain loop_2pole loop_gain_max -fmin 1e6}
 near loop_2pole.return_ratio 1e-4 0.0 {ratio_error loop_2pole {apply {f {poles_loop $f 100.0 {1e6 1e8}}}}}
 near loop_2pole_pos.phase_margin_deg 0.05 {[lindex [poles_margin 100.0 {1e6 1e8} -1] 0]} {figure cmloop loop_2pole_pos phase_margin_deg}
 near loop_2pole_pos.return_ratio 1e-4 0.0 {ratio_error loop_2pole_pos {apply {f {poles_loop $f -100.0 {1e6 1e8}}}}}
 near loop_3pole.phase_margin_deg 0.05 {[lindex [poles_margin 1000.0 {1e6 1e8 3e7} 1] 0]} {figure cmloop loop_3pole phase_margin_deg}
 near loop_3pole.unity_mhz 0.15 {[lindex [poles_margin 1000.0 {1e6 1e8 3e7} 1] 1]} {figure cmloop loop_3pole unity_mhz}
+
+# Loop gain from 1 kHz, and the DF guard of the common-mode margin
+fails loopgain.default_band_from_1k {figures loopgain loop_neg}
+near loop_low_peak.loop_gain_max 1e-4 1.05 {
+    set dir [variant loop_low_peak cm_df]
+    file rename -force $dir/df_low_v.dat $dir/loop_v.dat
+    file rename -force $dir/df_low_i.dat $dir/loop_i.dat
+    dict get [measure::loopgain $dir] loop_gain_max
+}
+near loop_low_peak.from_1meg 1e-6 {[magnitude [tank_loop 1e6 1.05 5011.872336272722]]} {
+    dict get [measure::loopgain [file join $build_dir loop_low_peak] -fmin 1e6] loop_gain_max
+}
+near loop_2pole.df_loop_gain_max 1e-4 0.5 {figure cmloop loop_2pole df_loop_gain_max}
+near loop_2pole.df_return_ratio 1e-4 0.0 {
+    lassign [measure::loop_ratio [simulate loop_2pole] df_v.dat df_i.dat] freqs ratios
+    set worst 0.0
+    foreach f $freqs ratio $ratios {
+        set expected [tank_loop $f 0.5 1e8]
+        set difference [list [expr {[lindex $ratio 0] - [lindex $expected 0]}] [expr {[lindex $ratio 1] - [lindex $expected 1]}]]
+        set worst [expr {max($worst, [magnitude $difference]/[magnitude $expected])}]
+    }
+    set worst
+}
+near cm_df.phase_margin_deg 0.05 {[lindex [poles_margin 100.0 {1e6 1e8} 1] 0]} {figure cmloop cm_df phase_margin_deg}
+near cm_df.df_loop_gain_max 1e-4 0.95 {figure cmloop cm_df df_loop_gain_max}
+fails_with cm_df.df_high "*DF loop gain reaches 1.05*" {
+    set dir [variant cm_df_high cm_df]
+    file rename -force $dir/df_high_v.dat $dir/df_v.dat
+    file rename -force $dir/df_high_i.dat $dir/df_i.dat
+    measure::cmloop $dir
+}
+fails_with cm_df.df_low "*DF loop gain reaches 1.05*" {
+    set dir [variant cm_df_low cm_df]
+    file rename -force $dir/df_low_v.dat $dir/df_v.dat
+    file rename -force $dir/df_low_i.dat $dir/df_i.dat
+    measure::cmloop $dir
+}
 
 # Supply ramp
 
@@ -628,15 +987,43 @@ near startup_pwl.window_pp_mv 1e-4 {1000.0*(0.01*(2.1 - 2.0463)/0.2 + 0.001)} {
 near startup_pwl.window_power_mw 1e-4 {1.2*(1.2 + 0.5*(3.0 + 2.0*(2.0463 - 1.5) + 6.0) + 0.1/0.9537)} {
     figure startup startup_pwl power_mw -window 0.9537e-6
 }
+near startup_pwl.xpxn_window_pp_mv 1e-6 25.0 {figure startup startup_pwl xpxn_window_pp_mv}
+near startup_pwl.xpxn_span_100n 1e-6 50.0 {figure startup startup_pwl xpxn_window_pp_mv -span 100e-9}
+near startup_pwl.xcm_window_pp_mv 1e-6 5.0 {figure startup startup_pwl xcm_window_pp_mv}
+near startup_pwl.xcm_band_10mv 1e-6 20.0 {figure startup startup_pwl xcm_window_pp_mv -band 10e-3}
+near startup_pwl.vbp_v 1e-9 0.15 {figure startup startup_pwl vbp_v}
+near startup_pwl.vgcg_v 1e-9 0.78 {figure startup startup_pwl vgcg_v}
+near startup_pwl.in_v 1e-9 0.3 {figure startup startup_pwl in_v}
+near startup_pwl.xcm_v 1e-9 0.95 {figure startup startup_pwl xcm_v}
+near startup_pwl.load3_ratio 1e-6 {0.25/(1.05 - 0.43)} {figure startup startup_pwl load3_ratio}
+near startup_pwl.load4_ratio 1e-6 {0.2/(1.05 - 0.45)} {figure startup startup_pwl load4_ratio}
+fails_with startup_pwl.bias_settles_late "*VBP last enters*" {figures startup startup_pwl -window 1.5e-6}
+
+# A later, larger burst and a later, smaller one beside the 25 mV ramp
+near startup_late_burst.xpxn_window_pp_mv 1e-6 40.0 {
+    set dir [variant startup_late_burst startup_pwl]
+    replace_near $dir/startup.dat 2.6e-6 3 0.99
+    dict get [measure::startup $dir] xpxn_window_pp_mv
+}
+near startup_late_blip.xpxn_window_pp_mv 1e-6 25.0 {
+    set dir [variant startup_late_blip startup_pwl]
+    replace_near $dir/startup.dat 2.6e-6 3 0.96
+    dict get [measure::startup $dir] xpxn_window_pp_mv
+}
+
+# Window search against brute force on a random walk
+near window_swing.walk_40 1e-12 0.0 {window_swing_error 400 7 40e-9}
+near window_swing.walk_7 1e-12 0.0 {window_swing_error 400 11 7.3e-9}
 
 # Command line output
 
 cli_prints cli.ac {figures ac ac_ideal} {ac -dir [simulate ac_ideal]}
 cli_prints cli.noise {figures noise nf_pad_85c} {noise -dir [simulate nf_pad_85c]}
+cli_prints cli.budget {figures budget budget_terms} {budget -dir [data_case budget_terms contributions.txt]}
 cli_prints cli.noise_rs {figures noise nf_term_25c -rs 100} {noise -rs 100 -dir [simulate nf_term_25c]}
 cli_prints cli.tone {figures tone tone_two -freq 450e6} {tone -dir [simulate tone_two] -freq 450e6}
 cli_prints cli.compression {figures compression comp_expand} {compression -dir [simulate comp_expand]}
-cli_prints cli.loopgain {figures loopgain loop_2pole} {loopgain -dir [simulate loop_2pole]}
+cli_prints cli.loopgain {figures loopgain loop_2pole -fmin 1e6} {loopgain -dir [simulate loop_2pole] -fmin 1e6}
 cli_prints cli.loopgain_band {figures loopgain loop_2pole -fmin 2e6 -fmax 5e9} {loopgain -dir [simulate loop_2pole] -fmin 2e6 -fmax 5e9}
 cli_prints cli.cmloop {figures cmloop loop_3pole} {cmloop -dir [simulate loop_3pole]}
 cli_prints cli.startup {figures startup startup_pwl -window 0.9537e-6} {startup -window 0.9537e-6 -dir [simulate startup_pwl]}
@@ -671,6 +1058,7 @@ cli_fails ac.band_not_covered {ac -dir [set dir [variant ac_narrow ac_ideal]; ke
 cli_fails ac.band_start_missing {ac -dir [set dir [variant ac_late ac_ideal]; keep_rows $dir/ac.dat {$x >= 5e8}; set dir]}
 cli_fails ac.out_of_range {ac -dir [set dir [variant ac_huge ac_ideal]; replace_field $dir/ac.dat 2 3 1e999; set dir]}
 cli_fails ac.dead_input {ac -dir [set dir [variant ac_dead_input ac_ideal]; replace_field $dir/ac.dat 5 1 0; set dir]}
+cli_fails ac.missing_core {ac -dir [set dir [variant ac_missing_core ac_ideal]; rename_vector $dir/ac.dat xn xneg; set dir]}
 cli_fails ac.no_header {ac -dir [set dir [variant ac_no_header ac_ideal]; drop_row $dir/ac.dat 0; set dir]}
 
 # Bad noise data
@@ -679,6 +1067,12 @@ cli_fails noise.missing_file {noise -dir [file mkdir [file join $build_dir noise
 cli_fails noise.missing_vector {noise -dir [set dir [variant noise_missing_vector nf_term_25c]; rename_vector $dir/noise.dat inoise_spectrum onoise_spectrum; set dir]}
 cli_fails noise.garbled_number {noise -dir [set dir [variant noise_garbled nf_term_25c]; garble $dir/noise.dat; set dir]}
 cli_fails noise.band_not_covered {noise -dir [set dir [variant noise_narrow nf_term_25c]; keep_rows $dir/noise.dat {$x < 1.3e9}; set dir]}
+cli_fails budget.missing_file {budget -dir [file mkdir [file join $build_dir budget_empty]; file join $build_dir budget_empty]}
+cli_fails budget.garbled_number {budget -dir [budget_variant budget_garbled {edit_print $path {if {$name eq "onoise_n.xdut.xcore.xm1.nsg13_lv_nmos_idid"} {set value 1.0O0485e-09}}}]}
+cli_fails budget.garbled_line {budget -dir [budget_variant budget_garbled_line {write_text $path "[read_text $path]onoise_rsupply 4.6e-11\n"}]}
+cli_fails budget.missing_input {budget -dir [budget_variant budget_no_input {edit_print $path {if {$name eq "inoise_spectrum"} {set keep 0}}}]}
+cli_fails budget.wrong_frequency {budget -dir [budget_variant budget_800m {edit_print $path {if {$name eq "frequency"} {set value 8e8}}}]}
+cli_fails budget.total_twice {budget -dir [budget_variant budget_total_twice {write_text $path "[read_text $path]onoise_rsupply = 1e-10\n"}]}
 cli_fails noise.negative_density {noise -dir [set dir [variant noise_negative nf_term_25c]; replace_field $dir/noise.dat 4 1 -8.9e-10; set dir]}
 
 # Bad tone data
@@ -689,6 +1083,10 @@ cli_fails tone.garbled_number {tone -dir [set dir [variant tone_garbled tone_ide
 cli_fails tone.short_row {tone -dir [set dir [variant tone_short_row tone_ideal]; drop_last_field $dir/tone.dat; set dir]}
 cli_fails tone.three_periods {tone -dir [set dir [variant tone_three_periods tone_ideal]; keep_rows $dir/tone.dat {$x <= 3.9e-9}; set dir]}
 cli_fails tone.uneven_grid {tone -dir [set dir [variant tone_uneven tone_ideal]; drop_row $dir/tone.dat 800; set dir]}
+cli_fails tone.missing_bias {tone -dir [set dir [variant tone_missing_bias tone_ideal]; file delete $dir/bias.dat; set dir]}
+cli_fails tone.bias_missing_vector {tone -dir [set dir [variant tone_bias_missing_vector tone_ideal]; drop_vector $dir/bias.dat xcm; set dir]}
+cli_fails tone.bias_after_window {tone -dir [set dir [variant tone_bias_after tone_ideal]; replace_field $dir/bias.dat end 0 2.001e-6; set dir]}
+cli_fails tone.bias_short {tone -dir [set dir [variant tone_bias_short tone_ideal]; keep_rows $dir/bias.dat {$x >= 1.5e-6}; set dir]}
 cli_fails tone.no_input_tone {tone -dir [set dir [variant tone_no_input tone_ideal]; zero_vector $dir/tone.dat in; set dir]}
 
 # Bad compression data
@@ -696,6 +1094,8 @@ cli_fails tone.no_input_tone {tone -dir [set dir [variant tone_no_input tone_ide
 cli_fails compression.missing_index {compression -dir [set dir [variant comp_no_index comp_cubic]; file delete $dir/compression.idx; set dir]}
 cli_fails compression.missing_record {compression -dir [set dir [variant comp_no_record comp_cubic]; file delete $dir/power3; set dir]}
 cli_fails compression.garbled_index {compression -dir [set dir [variant comp_bad_index comp_cubic]; write_text $dir/compression.idx "-40 dBm power0\n-30 power2\n"; set dir]}
+cli_fails compression.same_power {compression -dir [set dir [variant comp_same_power comp_cubic]; file copy $dir/power4 $dir/power4b; write_index $dir [linsert [index_entries $dir] 0 {-25 power4b}]; set dir]}
+cli_fails compression.short_record {compression -dir [set dir [variant comp_short_record comp_cubic]; keep_rows $dir/power5 {$x <= 7e-9}; set dir]}
 cli_fails compression.duplicate_power {compression -dir [set dir [variant comp_duplicate comp_cubic]; write_index $dir [linsert [index_entries $dir] 0 {-25 power0}]; set dir]}
 cli_fails compression.one_power {compression -dir [set dir [variant comp_one comp_cubic]; write_index $dir {{-25 power4}}; set dir]}
 cli_fails compression.no_minus_25 {compression -dir [set dir [variant comp_no_25 comp_cubic]; write_index $dir [lsearch -all -inline -not -index 0 [index_entries $dir] -25]; set dir]}
@@ -714,11 +1114,18 @@ cli_fails cmloop.missing_file {cmloop -dir [set dir [variant cmloop_no_voltage l
 cli_fails cmloop.missing_vector {cmloop -dir [set dir [variant cmloop_missing_vector loop_2pole]; rename_vector $dir/loop_i.dat ia ix; set dir]}
 cli_fails cmloop.garbled_number {cmloop -dir [set dir [variant cmloop_garbled loop_2pole]; garble $dir/loop_v.dat; set dir]}
 cli_fails cmloop.below_unity {cmloop -dir [simulate loop_neg]}
+cli_fails cmloop.df_missing {cmloop -dir [set dir [variant cmloop_no_df cm_df]; file delete $dir/df_i.dat; set dir]}
+cli_fails cmloop.df_band_short {cmloop -dir [set dir [variant cmloop_df_short cm_df]; keep_rows $dir/df_v.dat {$x >= 1e4}; keep_rows $dir/df_i.dat {$x >= 1e4}; set dir]}
+cli_fails cmloop.df_high {cmloop -dir [set dir [variant cmloop_df_high cm_df]; file rename -force $dir/df_high_v.dat $dir/df_v.dat; file rename -force $dir/df_high_i.dat $dir/df_i.dat; set dir]}
 
 # Bad startup data
 
 cli_fails startup.missing_file {startup -dir [file mkdir [file join $build_dir startup_empty]; file join $build_dir startup_empty]}
-cli_fails startup.missing_vector {startup -dir [set dir [variant startup_missing_vector startup_pwl]; drop_vector $dir/startup.dat isupply; set dir]}
+cli_fails startup.missing_vector {startup -dir [set dir [variant startup_missing_vector startup_pwl]; drop_vector $dir/startup.dat ichip; set dir]}
+cli_fails startup.missing_threshold {startup -dir [set dir [variant startup_missing_threshold startup_pwl]; drop_vector $dir/startup.dat vt4; set dir]}
+cli_fails startup.dead_supply {startup -dir [set dir [variant startup_dead_supply startup_pwl]; zero_vector $dir/startup.dat vdd; set dir]}
+cli_fails startup.load_off {startup -dir [set dir [variant startup_load_off startup_pwl]; fill_vector $dir/startup.dat vt3 1.2; set dir]}
+cli_fails startup.span_too_long {startup -dir [simulate startup_pwl] -span 2.2e-6}
 cli_fails startup.garbled_number {startup -dir [set dir [variant startup_garbled startup_pwl]; garble $dir/startup.dat; set dir]}
 cli_fails startup.window_too_long {startup -dir [simulate startup_pwl] -window 5e-6}
 

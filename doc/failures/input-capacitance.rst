@@ -8,6 +8,6 @@ the input look like 62 ohm in series with 3 pF at 400 MHz, while the DF raises
 the real part at the low band edge.
 
 Fix: M2 narrowed to 384 um at the same current, and M1 lengthened to 0.18 um
-so that the DF multiplies a smaller gds1 into the input resistance. S11 is now
+so that the DF multiplies a smaller gds1 into the input resistance. S11 was then
 -8.79 dB at typical (schematic, same ac run as the imbalance note), with little
 margin, and the slow corners miss (see the note on the slow corners).

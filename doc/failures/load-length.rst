@@ -11,9 +11,10 @@ signal doubles. With about 0.7 pF per output the DF gain-bandwidth is
 2 gm1 / C, near 10 GHz.
 
 Fix: loads of minimum length (16 um and 60 um at 0.13 um), about five times
-less gate area for the same conductance, and a 0.25 V drop. The lowest gain in
-band is now 16.6 dB at typical (schematic, ``signoff run signoff/pribal.toml``,
+less gate area for the same conductance, and a 0.25 V drop. In the first circuit the lowest
+gain in band was then 16.6 dB at typical (schematic, ``signoff run signoff/pribal.toml``,
 2026-12-23). This departs from the load length of 0.3 um or more in Pribal
-architecture (Blocks), and VBP now sits at 0.15 V at typical, under the 0.25 V
+architecture (Blocks), and VBP sat at 0.15 V at typical, under the 0.25 V
 that Pribal architecture (Design rules) asks for at the slow corners, so that
-rule is listed on ``signoff/pending``.
+rule was listed. The second operating point keeps the 0.13 um length with
+wider loads and a tracking reference (see the note on the slow corners).

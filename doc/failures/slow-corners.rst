@@ -1,32 +1,26 @@
 Slow corners: loads out of triode
 =================================
 
-At slow_hot and slow_cold (ss, 1.08 V) the first circuit fails most rows: the
-DF loop gain reaches 3.03 and 2.69 (mean plus 3 sigma), S11 is -5.04 and
--4.81 dB, and the start-up transient never settles at slow_hot (schematic,
-``signoff run signoff/pribal.toml``, 2026-12-23).
+At slow_hot and slow_cold (ss, 1.08 V) the first circuit failed most rows.
+The DF loop gain reached 3.03 and 2.69 (mean plus 3 sigma) and S11 was
+-5.04 and -4.81 dB (schematic, ``signoff run signoff/pribal.toml``,
+2026-12-23, first circuit).
 
-Cause: the loads, 16 um and 60 um at 0.13 um, cannot carry the branch
-currents at a 0.25 V drop when the supply is 1.08 V and the PMOS threshold is
-high, even with VBP at its floor of about 0.05 V (operating point, run by
-hand at the two slow corners). The common-mode loop then
-loses control, the mean drop grows to about 0.37 V, the loads leave triode,
-and their gm rises above their gds, which pushes the cross-coupled loop gain
-past one.
+Cause: the common-mode loop held a fixed drop of 0.25 V under VDD, while
+the overdrive that the loads can reach shrinks at ss and 1.08 V. The loads
+could not carry the branch currents, VBP sat at its floor, the mean drop
+grew, the loads left triode, and their gm rose above their gds.
 
-Attempts so far, each run by hand at the four corners with the kit's corner
-models, outside ``signoff``:
+Two attempts on the first circuit (wider loads with smaller drops, and a
+wider common-mode amplifier) did not close the rows.
 
-1. Wider loads (18 to 24 um for M3, with M4 at 3.75 times) and drops from
-   0.17 to 0.25 V: the slow-corner loop gain fell to between 0.75 and 1.7,
-   but no variant kept the typical lowest gain above 15 dB, the loop gain
-   under 0.8 and S11 under -8 dB at the slow corners together.
-2. A common-mode amplifier with 16 um mirrors and a 24 um pair: its DC loop
-   gain at typical rose from 13.8 to 23 dB, but at slow_hot the amplifier
-   saturated with VBP at its floor and the loop lost its unity crossing, so
-   the change was taken back.
-
-Fix: none yet. The drop that the common-mode loop holds is fixed, while the
-load overdrive that keeps the loads in triode moves with the corner, so the
-next step is a reference that tracks the load overdrive rather than a fixed
-drop under VDD.
+Fix: a reference that tracks the loads' overdrive. RT and RB divide the
+span from VDD to VX, where the PMOS MR, a copy of the loads' length with
+its gate on VBP as the loads see it (VBPS), sits one threshold above VBP.
+The reference therefore stays 0.35 of the loads' overdrive under VDD, and
+each load's |Vds| over its overdrive is 0.35 to 0.44 at every corner. The
+loads were widened to 32 um and 72 um so that VBP stays at 0.14 V or
+more at the slow corners, and the DF loop gain is 0.22 to 0.30 nominal
+(startup and loopgain benches, schematic, 2026-12-23). VBP at slow_cold
+still sits under the 0.1 V above the amplifier's floor that Pribal
+architecture (Design rules) asks for, so that rule is listed.

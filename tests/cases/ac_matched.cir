@@ -1,4 +1,4 @@
-Ideal outputs behind a 50 ohm input
+Ideal outputs and core outputs behind a 50 ohm input
 * source and pad
 vsrc emf 0 dc 0 ac 1
 rsrc emf src 50 noisy=0
@@ -10,6 +10,10 @@ rload in 0 40
 eoutp outp 0 in 0 4
 eoutn outn 0 in 0 -4
 
+* core outputs
+excore xp 0 in 0 3
+excoren xn 0 in 0 -3
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -18,6 +22,8 @@ ac lin 21 2e8 2.2e9
 let in = v(in)
 let pad = v(pad)
 let ipad = i(vsense)
-wrdata ac.dat in outp outn pad ipad
+let xp = v(xp)
+let xn = v(xn)
+wrdata ac.dat in outp outn xp xn pad ipad
 .endc
 .end

@@ -22,7 +22,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* one record per available power, listed in compression.idx
+* one record per available power, listed in compression.idx, and its label for the tests
 set count = 0
 foreach pin -40 -35 -30 -27 -25 -23 -21 -19 -17 -16.5 -16 -15.5 -15 -14.5 -14 -13.5 -13 -12 -11 -10
   let vpeak = sqrt(8*50*1e-3*10^($pin/10))
@@ -30,7 +30,8 @@ foreach pin -40 -35 -30 -27 -25 -23 -21 -19 -17 -16.5 -16 -15.5 -15 -14.5 -14 -1
   tran 5p 9n 0 5p
   linearize outp outn emf xcm
   wrdata power$count outp outn emf xcm
-  echo $pin power$count >> compression.idx
+  echo power$count >> compression.idx
+  echo power$count $pin >> labels.txt
   let count = $count + 1
   set count = "$&count"
   destroy all

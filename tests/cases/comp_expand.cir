@@ -22,7 +22,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* one record per available power, listed in compression.idx
+* one record per available power, listed in compression.idx, and its label for the tests
 set count = 0
 foreach pin -13 -13.25 -13.5 -13.75 -14 -14.25 -14.5 -14.75 -15 -16 -17 -18 -19 -20 -22 -24.7 -28 -32 -36 -40
   let vpeak = sqrt(8*50*1e-3*10^($pin/10))
@@ -30,7 +30,8 @@ foreach pin -13 -13.25 -13.5 -13.75 -14 -14.25 -14.5 -14.75 -15 -16 -17 -18 -19 
   tran 5p 9n 0 5p
   linearize outp outn emf xcm
   wrdata power$count outp outn emf xcm
-  echo $pin power$count >> compression.idx
+  echo power$count >> compression.idx
+  echo power$count $pin >> labels.txt
   let count = $count + 1
   set count = "$&count"
   destroy all

@@ -1,4 +1,4 @@
-Two-pole loop, gain 100, poles 1 MHz and 100 MHz, positive feedback
+Two-pole loop, gain 100, poles 1 MHz and 100 MHz, positive feedback, beside a DF loop peaking at 0.5
 .param twopi=6.283185307179586
 .param p1=1e6 p2=100e6
 .param gm1=10m r1=1k c1={1/(twopi*p1*r1)}
@@ -29,6 +29,23 @@ vsenseb joint bi 0
 rloadi bi 0 {rload}
 cloadi bi 0 {cload}
 
+* DF loop, a transconductor into a 1 kohm tank of Q 1: return ratio peaks at g times 1 kohm at f, both injections
+.param gdf=0.5m fdf=1e8
+gdf dfa 0 dfb 0 {gdf}
+rdfa dfa 0 2k
+ldfa dfa 0 {1k/(6.283185307179586*fdf)}
+cdfa dfa 0 {1/(6.283185307179586*fdf*1k)}
+vdfinj dfb dfa dc 0 ac 1
+rdfb dfb 0 2k
+gdfi dfai 0 dfbi 0 {gdf}
+rdfai dfai 0 2k
+ldfai dfai 0 {1k/(6.283185307179586*fdf)}
+cdfai dfai 0 {1/(6.283185307179586*fdf*1k)}
+idfinj 0 dfjoint dc 0 ac 1
+vdfsensea dfjoint dfai 0
+vdfsenseb dfjoint dfbi 0
+rdfbi dfbi 0 2k
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -40,5 +57,14 @@ let ia = i(vsensea)
 let ib = i(vsenseb)
 wrdata loop_v.dat va vb
 wrdata loop_i.dat ia ib
+
+* DF loop from 1 kHz
+ac dec 20 1e3 1e10
+let va = v(dfa)
+let vb = v(dfb)
+let ia = i(vdfsensea)
+let ib = i(vdfsenseb)
+wrdata df_v.dat va vb
+wrdata df_i.dat ia ib
 .endc
 .end

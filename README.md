@@ -7,12 +7,15 @@ differentially, over 400 MHz to 1.4 GHz (the 450 and 900 MHz ISM bands and the
 600 MHz and 1.4 GHz WMTS bands).
 
 A common-gate stage matches the antenna and a cascoded common-source stage
-inverts the same input, so the outputs are balanced and the CG device's
-channel noise cancels in the difference. Each output is loaded by a triode
-PMOS whose gate is driven from the opposite output through a high-pass RC
-network. This double feedback cancels part of the load conductance and raises
-the gain without more headroom. A slow common-mode loop holds the loads' mean
-drop at 0.25 V, and source followers drive the mixer.
+with about twice its transconductance inverts the same input, so the outputs
+are balanced and the CG device's channel noise cancels in the difference. Each
+output is loaded by a triode PMOS, with an rppd bar beside it, whose gate is
+driven from the opposite output through a high-pass RC network. This double
+feedback cancels part of the load conductance and raises the gain without more
+headroom. A slow common-mode loop holds the loads' mean drop at 0.35 of their
+overdrive, through a reference that tracks the overdrive over process, supply
+and temperature, and source followers in isolated p-wells drive the mixer. A
+start-up path holds the loads fully on until the bias has arrived.
 
 ```
                           VDD
@@ -28,43 +31,55 @@ drop at 0.25 V, and source followers drive the mixer.
               |VGCG   |VBCS   |VBP   |ISINK |XCM            |VBF
            +--+-------+-------+------+-----v----------------+----+
  IBIAS --->| pribal_bias: reference mirrors, CG and CS replicas,  |
-           | common-mode OTA driving VBP, RC-filtered outputs     |
+           | tracking reference, common-mode OTA driving VBP,     |
+           | start-up path, RC-filtered outputs                   |
            +------------------------------------------------------+
 ```
 
 ## Results
 
-Every figure below comes from the schematic (the xschem netlists with
-estimated wire loads), not from a layout, which is not drawn yet. The
-specification's limits are in `signoff/pribal.limits.toml`.
+The table gives each row at each corner for two views of the same circuit. "Sch." is
+the schematic (`signoff sim signoff/pribal.toml ... --schematic`, 2026-12-23), and
+"Ext." has the drawn core extracted with its MOS units restored, beside the bias
+generator and followers as schematics (`signoff run signoff/pribal.toml`,
+2026-12-23). The schematic P1dB values were read by hand from the level gains of a
+compression run with other levels (-40 to -10 dBm), because that run's post stopped
+on its missing -25 dBm level. The start-up rows on the schematic come from a start-up
+run made after the release of the start-up path was slowed. The corners are typ (tt,
+1.2 V, 25 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and
+fast_cold (ff, 1.32 V, -20 C). The margin is the extracted worst against the limit.
 
-The table gives the worst value at each corner from `signoff run signoff/pribal.toml`,
-run on 2026-12-23 on the schematic. The corners are typ (tt, 1.2 V, 25 C), slow_hot
-(ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast_cold (ff, 1.32 V, -20 C).
-"No value" means that ngspice stopped on a timestep before the bench could measure.
-The slow-corner P1dB values come from loads that relax and change from run to run.
+| Row | Limit | typ Sch. | typ Ext. | slow_hot Sch. | slow_hot Ext. | slow_cold Sch. | slow_cold Ext. | fast_cold Sch. | fast_cold Ext. | Margin |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Tone gain after the ramp, 900 MHz (dB) | at least 15 | 18.28 | 18.37 | 18.58 | 18.58 | 19.87 | 19.91 | 18.30 | 18.46 | 3.37 |
+| Gain, 400 MHz to 1.4 GHz, lowest (dB) | at least 15 | 16.71 | 16.72 | 16.44 | 16.33 | 17.88 | 17.81 | 17.01 | 17.11 | 1.33 |
+| Noise figure, highest in band (dB) | at most 4.5 | 5.77 | 5.67 | 6.27 | 6.18 | 5.02 | 4.93 | 5.48 | 5.38 | missed by 1.68 |
+| S11, highest in band (dB) | at most -8 | -8.74 | -9.78 | -8.31 | -9.14 | -8.41 | -9.40 | -8.81 | -9.91 | 1.14 |
+| Input P1dB at 900 MHz (dBm) | at least -25 | -18.0 | -18.39 | -17.9 | -18.22 | -20.2 | -20.65 | -18.1 | -18.60 | 4.35 |
+| Imbalance, mean plus 3 sigma of 30 samples (dB) | at most 1.5 | 1.54 | 1.08 | 1.26 | 1.30 | 1.39 | 1.29 | 1.72 | 1.19 | 0.20 |
+| DF loop gain, mean plus 3 sigma of 30 samples | at most 0.8 | 0.31 | 0.32 | 0.35 | 0.37 | 0.40 | 0.43 | 0.31 | 0.33 | 0.37 |
+| Common-mode loop phase margin (deg) | at least 45 | 95.2 | 95.1 | 99.1 | 99.0 | 96.1 | 96.0 | 94.1 | 93.9 | 48.9 |
+| OUTP - OUTN peak-to-peak, last 1 us after the ramp (mV) | at most 5 | 1.14 | 1.11 | 1.58 | 1.55 | 1.11 | 1.09 | 0.39 | 0.38 | 3.45 |
+| Total power (mW) | at most 12, typ | 10.58 | 10.58 | | | | | | | 1.42 |
+| XP - XN in any 50 ns window after the ramp (mV), project row | at most 50 | 22.7 | 23.4 | 16.8 | 17.0 | 27.9 | 28.0 | 31.5 | 32.8 | 17.2 |
+| XCM in any 50 ns window once VBP settles (mV), project row | at most 5 | 0.14 | 0.14 | 0.15 | 0.15 | 0.13 | 0.13 | 0.15 | 0.15 | 4.85 |
+| Bias held before the tone (us), project row | at least 1 | | 1.20 | | 1.20 | | 1.20 | | 1.20 | 0.20 |
 
-| Row | Specification | typ | slow_hot | slow_cold | fast_cold | Status |
-|---|---|---|---|---|---|---|
-| Tone gain after supply ramp, 900 MHz | at least 15 dB | 19.5 | 9.5 | no value | 19.4 | met at typ and fast_cold |
-| Gain, 400 MHz to 1.4 GHz, lowest | at least 15 dB | 16.6 | 17.8 | 18.8 | 16.7 | met |
-| Noise figure, highest in band | at most 4.5 dB | 7.10 | 7.53 | 6.25 | 6.83 | missed |
-| S11, highest in band | at most -8 dB | -8.79 | -5.04 | -4.81 | -11.2 | missed at the slow corners |
-| Input P1dB at 900 MHz | at least -25 dBm | -24.0 | -38.6 | -28.4 | -25.9 | met at typ only |
-| Imbalance, mean plus 3 sigma of 30 samples | at most 1.5 dB | 1.91 | 4.12 | 3.88 | 2.73 | missed |
-| DF loop gain, mean plus 3 sigma of 30 samples | at most 0.8 | 0.757 | 3.03 | 2.69 | 0.707 | missed at the slow corners |
-| Common-mode loop phase margin | at least 45 deg | 93.0 | 164 | 139 | 90.1 | met |
-| Output peak-to-peak after the ramp | at most 5 mV | 0.53 | 1276 | no value | 0.12 | missed at the slow corners |
-| Total power | at most 12 mW at typ | 10.7 |  |  |  | met |
+On the extracted core every row is met except the noise figure, which misses
+at every corner (see `doc/failures/noise-figure.rst`). The schematic misses the
+imbalance row at typ and fast_cold, where its 30 samples are drawn on another
+netlist; the extracted core meets it. The stretch rows (3.5 dB noise figure at
+typ, -10 dB S11 at the worst corner) are missed. `signoff run
+signoff/pribal_core.toml` shows zero DRC errors, an LVS match and the layout
+fault caught, and its gain row waits only for the bias generator and followers
+to be drawn. Everything not yet met or built is listed, with its value and
+reason, in `signoff/pending`, which CI prints. The crossings outside CI are in
+`doc/crossings.rst`, the design review in `doc/design_review.rst`, and each
+design failure has a note in `doc/failures/`.
 
-The first circuit amplifies as intended at typical and fast_cold, though it
-misses the noise and imbalance rows there and P1dB at fast_cold. At the slow
-corners the
-triode loads are too narrow, VBP reaches its floor of about 0.05 V, the cross-coupled loop
-gain passes one and the loads relax as an astable pair, so most rows fail
-there. Figures not yet met are listed, with their values and reasons, in
-`signoff/pending`, which CI prints, and the notes in `doc/failures/` give
-their causes.
+![Core schematic](doc/images/pribal_core_schematic.png)
+
+![Core layout, 182.6 um by 214.9 um](doc/images/pribal_core_layout.png)
 
 ## Ports
 
@@ -72,18 +87,22 @@ their causes.
 |---|---|---|
 | VDD | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | VSS | ground | substrate and ground |
-| IN | input | 50 ohm RF input, near 0.3 V DC; DC-block the antenna path |
+| IN | input | 50 ohm RF input, near 0.40 V DC at typical; DC-block the antenna path |
 | IBIAS | input | 50 uA reference current into the pin |
-| OUTP, OUTN | output | differential output to the mixer RF port, near 0.53 V DC at typical |
+| OUTP, OUTN | output | differential output to the mixer RF port, near 0.68 V DC at typical |
 
 ## Building and testing
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Tcl 8.6 and
-`signoff`, the project's sign-off tool, which is installed on the project's
-machines and is not part of this repository.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout,
+Tcl 8.6 and `signoff`, the project's sign-off tool, which is installed on the
+project's machines and is not part of this repository. `.ci/run` checks for
+each of them.
 
-    make          # netlists, then the tone, ac and noise benches at typical
-    make test     # measurement tests, then signoff run on every configuration in signoff/
+    make              # netlists, then the tone, ac and noise benches at typical
+    make test         # measurement tests, layout and extraction, then signoff run on every configuration in signoff/
+    make extracted    # the core's GDS, its extraction and the netlist with its MOS units restored
+    make crossings    # the shortest benches at the crossing corners, outside CI, into doc/crossings.rst
+    make doc-images   # the core schematic and layout pictures in doc/images/
 
 `make test` ends each sign-off with its verdict. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
@@ -93,8 +112,10 @@ listed in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| `design/` | xschem schematics of the three leaf cells, written by `draw_cells.tcl` from its device tables (`make schematics`), and the hand-written top level `pribal.spice` |
+| `design/` | xschem schematics and symbols of the three leaf cells, and the hand-written top level `pribal.spice` |
+| `layout/` | the Magic Tcl script that draws `pribal_core`, the script that restores its MOS units in the extracted netlist, and the picture script |
+| `tools/` | `crossings.tcl`, which runs the crossing corners and writes `doc/crossings.rst` |
 | `benches/` | ngspice benches around `pribal`, the shared fixture, and `measure.tcl`, which turns their data into figures |
-| `tests/` | known-answer circuits for every measurement, run by `tests/run.tcl` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and notes on design failures |
+| `tests/` | known-answer circuits for every measurement, run by `tests/run.tcl`, and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations (`pribal.toml` for the whole circuit, `pribal_core.toml` for the drawn core), the locked limits and the pending list |
+| `doc/` | the design review table, the crossings table, notes on design failures and the pictures in `doc/images/` |
