@@ -2,7 +2,7 @@
 
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := pribal_core pribal_bias pribal_follower
+CELLS := pribal_core pribal_bias pribal_follower pribal_gain_step
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -45,6 +45,8 @@ test: netlists measure-tests signoff
 
 measure-tests:
 	tclsh tests/run.tcl
+	tclsh tests/gainstep.tcl
+	tclsh tests/model.tcl
 
 signoff: netlists extracted
 	@for config in $(CONFIGS); do \
@@ -90,3 +92,28 @@ doc-images: schematic-png layout-png
 	@rsvg-convert -z 1.2 -b white build/doc/pribal_core.svg -o doc/images/pribal_core_schematic.png
 	@klayout -zz -rd png=doc/images/pribal_core_layout.png -rd width=700 -r layout/layout_png.py
 	@echo "wrote doc/images/pribal_core_schematic.png and doc/images/pribal_core_layout.png"
+
+.PHONY: datasheet-plots
+
+# Draw the datasheet's curves from the last signoff run of signoff/pribal.toml
+datasheet-plots:
+	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+	@tclsh tools/datasheet_plots.tcl build/signoff/pribal/spec doc/images
+
+.PHONY: control control-flow
+
+# Run the gain-step control benches and its flow outside signoff
+control:
+	tclsh benches/control.tcl
+
+control-flow:
+	tclsh flow/control_flow.tcl
+
+.PHONY: model-records model-tests
+
+# Run the long records on the model, with the parameters of the last model bench at typ
+model-records:
+	tclsh model/records.tcl
+
+model-tests:
+	tclsh tests/model.tcl

@@ -4,8 +4,9 @@
 
 * pribal wired by hand with two breaks, each a short when it does not inject
 xcore vdd 0 in xp xn xcm vgcg vbcs vbp isink g4 c4 pribal_core
-xbias vdd 0 ibias xcm vgcg vbcs vbpa isink vbf vbp pribal_bias
+xbias vdd 0 ibias xcm vgcg vbcs vbpa isink vbf vbp sw pribal_bias
 xfollower vdd 0 xp xn outp outn vbf pribal_follower
+xgain vdd 0 gainlow xp xn sw pribal_gain_step
 
 * common-mode break between the amplifier output VBPA and the load gate bias VBP
 vinject joint vbpa dc 0 ac 1
@@ -18,6 +19,7 @@ vdfsense dfjoint g4 dc 0
 idfinject 0 dfjoint dc 0 ac 0
 
 vsupply supply 0 {vdd}
+vgain gainlow 0 0
 vsource emf 0 dc 0
 
 .control

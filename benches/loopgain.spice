@@ -5,13 +5,15 @@
 * pribal wired by hand, opened in series with CF4 between its plate C4 and the M4 gate G4
 * The common-mode loop reaches M4 through VBP and RF4 on the G4 side, so only the DF path opens.
 xcore vdd 0 in xp xn xcm vgcg vbcs vbp isink g4 c4 pribal_core
-xbias vdd 0 ibias xcm vgcg vbcs vbp isink vbf vbp pribal_bias
+xbias vdd 0 ibias xcm vgcg vbcs vbp isink vbf vbp sw pribal_bias
 xfollower vdd 0 xp xn outp outn vbf pribal_follower
+xgain vdd 0 gainlow xp xn sw pribal_gain_step
 vinject joint c4 dc 0 ac 1
 vsense joint g4 dc 0
 iinject 0 joint dc 0 ac 0
 
 vsupply supply 0 {vdd}
+vgain gainlow 0 0
 vsource emf 0 dc 0
 
 .control

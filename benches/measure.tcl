@@ -11,6 +11,7 @@ namespace eval measure {
 
     variable defaults {
         ac          {-z0 50.0}
+        step        {-z0 50.0}
         noise       {-rs 50.0}
         budget      {-rs 50.0 -freq 900e6}
         tone        {-freq 900e6 -band 5e-3 -hold 1e-6}
@@ -377,12 +378,25 @@ proc measure::options {kind arguments} {
 # Measure gain, match and balance
 proc measure::ac {dir args} {
     set options [options ac $args]
+    ac_figures [file join $dir ac.dat] [dict get $options -z0]
+}
+
+# Measure the gain step from a run in each state
+# The low-gain run writes ac.dat, so the ac kind reads its other figures.
+proc measure::step {dir args} {
+    set options [options step $args]
     set z0 [dict get $options -z0]
+    set high [ac_figures [file join $dir ac_high.dat] $z0]
+    set low [ac_figures [file join $dir ac.dat] $z0]
+    list step_db [expr {[dict get $high gain_900m_db] - [dict get $low gain_900m_db]}]
+}
+
+proc measure::ac_figures {path z0} {
     variable s11_floor
     variable band_low
     variable band_high
 
-    set data [read_data [file join $dir ac.dat]]
+    set data [read_data $path]
     set path [dict get $data path]
     set freqs [scale $data frequency]
     require_increasing $freqs $path

@@ -2,7 +2,7 @@
 
 .include design/pribal.spice
 .include benches/fixture.spice
-xdut vdd 0 in ibias outp outn pribal
+xdut vdd 0 in ibias outp outn 0 pribal
 vsupply supply 0 {vdd}
 vsource emf 0 dc 0 ac 1
 

@@ -2,7 +2,7 @@
 
 .include design/pribal.spice
 .include benches/fixture.spice
-xdut vdd 0 in ibias outp outn pribal
+xdut vdd 0 in ibias outp outn 0 pribal
 
 * Ramp the supply, no input
 vsupply supply 0 pwl(0 0 1u {vdd})

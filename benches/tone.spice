@@ -2,7 +2,7 @@
 
 .include design/pribal.spice
 .include benches/fixture.spice
-xdut vdd 0 in ibias outp outn pribal
+xdut vdd 0 in ibias outp outn 0 pribal
 
 * Ramp the supply, then send -40 dBm at 900 MHz from the onset
 * At typ VBP and XCM stay within 1 mV over the microsecond before an onset at 6 us.

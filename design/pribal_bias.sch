@@ -10,6 +10,7 @@ C {iopin.sym} -1400 960 0 1 {name=p_vss lab=VSS}
 C {ipin.sym} -1400 -200 0 0 {name=p_ibias lab=IBIAS}
 C {ipin.sym} -1400 760 0 0 {name=p_xcm lab=XCM}
 C {ipin.sym} -1400 860 0 0 {name=p_vbps lab=VBPS}
+C {ipin.sym} -1400 1040 0 0 {name=p_sw lab=SW}
 C {opin.sym} 1240 -460 0 0 {name=p_vgcg lab=VGCG}
 C {opin.sym} 1240 -320 0 0 {name=p_vbcs lab=VBCS}
 C {opin.sym} 1240 600 0 0 {name=p_vbp lab=VBP}
@@ -187,6 +188,19 @@ N -1160 530 -1160 560 {lab=VX}
 C {lab_pin.sym} -1200 560 0 0 {name=l23 lab=VBPS}
 N -1160 590 -1160 960 {lab=VSS}
 T {MR} -1150 580 0 0 0.3 0.3 {}
+N -1300 300 -1200 300 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1320 360 0 0 {name=MRS l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} -1340 360 0 0 {name=l40 lab=GSR}
+N -1300 300 -1300 330 {lab=VDD}
+N -1300 330 -1300 360 {lab=VDD}
+N -1300 390 -1300 420 {lab=SH}
+C {lab_wire.sym} -1300 405 0 0 {name=l41 lab=SH}
+C {sg13g2_pr/rppd.sym} -1300 450 0 0 {name=RSH w=0.5u l=30u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1300 480 0 0 {name=l42 lab=REF}
+T {MRS 4u/0.13u and RSH 0.5u x 30u
+shunt RT in low gain, so REF
+rises to the top of the OTA's
+input range (VDD - 0.1 V, typ)} -1390 -10 0 0 0.3 0.3 {}
 T {RT 0.5u x 70u, RB 0.5u x 130u
 MR 8u/0.13u, source and
 body on VX, gate on VBPS
@@ -303,3 +317,56 @@ T {MSU 4u/0.13u pulls VBP to VSS while SU is high
 CSU 20u x 20u lifts SU with the supply ramp
 PSU 0.5u/2u, gate on VSS, holds it up
 NSU 1u/4u pulls it down once VGCG has arrived} 720 680 0 0 0.3 0.3 {}
+
+T {Reference switch} 300 180 0 0 0.4 0.4 {}
+C {lab_pin.sym} 300 300 0 0 {name=l43 lab=SW}
+N 300 300 340 300 {lab=SW}
+C {sg13g2_pr/rppd.sym} 370 300 3 1 {name=RGR w=0.5u l=384u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 400 300 460 300 {lab=GSR}
+N 460 300 560 300 {lab=GSR}
+C {sg13g2_pr/cap_cmim.sym} 460 270 0 0 {name=CGR model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
+C {lab_pin.sym} 460 240 0 0 {name=l44 lab=VDD}
+C {lab_pin.sym} 560 300 0 1 {name=l45 lab=GSR}
+T {RGR and CGR match RG and CGS
+in the gain-step cell, so MRS
+turns with the branch switches} 300 340 0 0 0.3 0.3 {}
+
+T {VBP clamp} 860 160 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 300 0 0 {name=PCL l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 860 300 0 0 {name=l46 lab=PD}
+C {lab_pin.sym} 900 240 0 0 {name=l47 lab=VDD}
+N 900 240 900 270 {lab=VDD}
+N 900 270 900 300 {lab=VDD}
+N 900 330 900 350 {lab=VCL}
+N 900 350 900 370 {lab=VCL}
+N 860 350 900 350 {lab=VCL}
+N 860 350 860 400 {lab=VCL}
+C {lab_wire.sym} 900 340 0 1 {name=l48 lab=VCL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 400 0 0 {name=MCD l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 900 400 0 1 {name=l49 lab=VSS}
+N 900 430 900 460 {lab=SCL}
+C {lab_wire.sym} 900 445 0 1 {name=l50 lab=SCL}
+C {sg13g2_pr/rppd.sym} 900 490 0 0 {name=RCL w=0.5u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 520 0 0 {name=l51 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 460 0 0 {name=MCL l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 1040 460 0 0 {name=l52 lab=VCL}
+N 1040 460 1060 460 {lab=VCL}
+C {lab_pin.sym} 1100 400 0 0 {name=l53 lab=VDD}
+N 1100 400 1100 430 {lab=VDD}
+C {lab_pin.sym} 1100 460 0 1 {name=l54 lab=VSS}
+N 1100 490 1100 520 {lab=VBP}
+C {lab_pin.sym} 1100 520 0 0 {name=l55 lab=VBP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 460 0 0 {name=MCH l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 1160 460 0 0 {name=l56 lab=VCL}
+N 1160 460 1180 460 {lab=VCL}
+C {lab_pin.sym} 1220 400 0 1 {name=l57 lab=VBP}
+N 1220 400 1220 430 {lab=VBP}
+N 1220 430 1220 460 {lab=VBP}
+N 1220 490 1220 520 {lab=VSS}
+C {lab_pin.sym} 1220 520 0 1 {name=l58 lab=VSS}
+T {PCL 1u/1u, 5 uA into MCD 2u/1u
+RCL 8 kohm puts VCL a Vgs over 40 mV
+MCL 8u/1u holds VBP over 40 mV
+with 20 uA, all the OTA can sink
+MCH 2u/1u keeps VBP a Vgs under
+VCL + |Vtp|, about 1 V} 760 -20 0 0 0.3 0.3 {}

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn (rows 1 to 10), and the
-first circuit and the revised plan were reviewed again (rows 11 to 27). Each
+first circuit and the revised plan were reviewed again (rows 11 to 27). Rows 28
+to 33 were met while the circuit, the gain step and its benches were built. Each
 row is a failing case, what it would break, what the design does about it,
 and where this project checks it. The rows of the specification named here
 run in CI through ``signoff/pribal.toml`` and ``signoff/pribal_core.toml``,
@@ -121,8 +122,8 @@ and whatever is still open is on ``signoff/pending``.
    * - 17
      - A shunt between XP and XN for the gain step meets node conductances that differ by n, giving 8.6 dB of imbalance in low gain.
      - breaks the gain step's balance
-     - Switched loads beside each load in the 1:n ratio, with the reference switched with them.
-     - not built yet; ``gain-step`` on ``signoff/pending``
+     - Switched branches beside each load, with the reference switched with them. The branch ratio is 10 to 7 rather than n (row 29).
+     - ``gain_step`` and ``low_imbalance`` rows at every corner
    * - 18
      - The start-up bench judged only the last microsecond of OUTP - OUTN, so the 13-cycle relaxation after the ramp and any common-mode oscillation went unseen.
      - a missed oscillation
@@ -156,25 +157,50 @@ and whatever is still open is on ``signoff/pending``.
    * - 24
      - Switched PMOS devices alone as low-gain loads scale 1.6 times from typ to fast_cold and would starve the main loads.
      - breaks the gain step at fast_cold
-     - Each switched branch is a PMOS switch in series with rppd.
-     - not built yet; ``gain-step`` on ``signoff/pending``
+     - Each switched branch is a PMOS switch in series with rppd (seven units of 20 um and 2 um by 3 um on XP, ten on XN). At fast_cold the XP branch carries about half of I1.
+     - ``gain_step``, ``low_s11`` and ``gainstep_settle`` rows at every corner
    * - 25
      - A reference that steps at once while the switch gates ramp leaves no device carrying the branch current on the way back to high gain.
      - an astable state at each change
-     - The reference moves through an RC matched to the gates, VBP is clamped, the dwell is 4096 cycles.
-     - not built yet; ``gain-step`` and ``control-logic`` on ``signoff/pending``
+     - The reference moves through an RC matched to the gates (200 kohm and 20 pF each), VBP is clamped between about 40 mV and 1 V, and the dwell is 4096 cycles with the counter full after reset.
+     - ``gainstep_settle`` and ``gainstep_glitch`` rows at every corner; ``control_bench`` and ``control_reset`` rows
    * - 26
      - Low-gain P1dB rises about 6 dB, not 12, because the CG device cuts off near -13.5 dBm.
      - an unmet promise
-     - The low-gain P1dB row is to be set from that clip.
-     - not built yet; ``gain-step`` on ``signoff/pending``
+     - The low-gain sweep reaches 0 dBm. No clip near -13.5 dBm was seen: the gain first rises about 1.2 dB and falls 1 dB only near -1 dBm (typ), so the row asks for -13 dBm, 12 dB above high gain's limit.
+     - ``low_p1db`` row at every corner
    * - 27
      - In low gain Re(Zin) falls to about 27 ohm at fast_cold, so S11 is near -9.8 dB at 1.4 GHz.
      - eats the S11 margin in low gain
-     - The low-gain S11 row is to be taken at fast_cold and 1.4 GHz, ESD included.
-     - not built yet; ``gain-step`` on ``signoff/pending``
+     - The low-gain S11 row is taken over the band at every corner, ESD included.
+     - ``low_s11`` row
    * - 28
      - With the tracking reference, the common-mode bench opened the loop at the bias output while the reference's copy of the loads took VBP inside the cell, so the bench read 2.6 dB of loop gain.
      - a wrong margin
      - pribal_bias senses VBP through its own input VBPS, joined to VBP at the top level, so the break opens both paths.
      - ``cm_loop`` row
+   * - 29
+     - Branches in the ratio n put 2.1 to 2.5 dB of imbalance between the outputs in low gain, because the CS stage reaches XN with about 1.8 times gm1 through the CIN divider, not n times.
+     - breaks the low-gain balance
+     - Ten branch units on XN for seven on XP.
+     - ``low_imbalance`` row; note on low-gain balance in ``doc/failures``
+   * - 30
+     - With REF within 0.1 V of VDD the common-mode amplifier's input pair leaves saturation, so the low-gain drop stops near 0.09 V and the step near 9.6 dB.
+     - a short gain step
+     - More branch conductance, so the loads need less overdrive, and REF kept at the top of the amplifier's range. The step is 11 to 12 dB rather than the planned 12 dB.
+     - ``gain_step`` row; note on low-gain headroom in ``doc/failures``
+   * - 31
+     - Icarus runs once in an ngspice process, so an AC run after the mixed-signal transient meets a dead co-simulation.
+     - a void gainstep run
+     - The deck drops the co-simulation with ``alterparam`` and ``reset`` after the transient, and takes the AC runs on a DC level at GAINLOW.
+     - ``gainstep_step`` row
+   * - 32
+     - A low-gain compression sweep with 20 ps steps took about 31 minutes at typ, over CI's time.
+     - CI over 30 minutes
+     - Both sweeps take 40 ps steps, which moved P1dB 0.05 dB at typ in high gain. The low-gain sweep has five levels and ngspice's default reltol, which moved its P1dB by 0.2 dB at typ.
+     - ``p1db`` and ``low_p1db`` rows
+   * - 33
+     - The off branches add capacitance in the ratio 7 to 10 against node conductances in the ratio 1 to 2.35, so XP rolls off early and the high-gain imbalance reached 1.81 dB at slow_hot.
+     - breaks the imbalance row
+     - CBN, 250 fF from XN to VSS in the gain-step cell, which costs 0.4 dB of the lowest in-band gain.
+     - ``imbalance`` row; note on high-gain imbalance in ``doc/failures``

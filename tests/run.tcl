@@ -822,6 +822,23 @@ near ac_ideal.rin_max_ohm 1e-4 100.0 {figure ac ac_ideal rin_max_ohm}
 near ac_swap.rin_min_ohm 1e-4 25.0 {figure ac ac_swap rin_min_ohm}
 near ac_matched.rin_max_ohm 1e-4 50.0 {figure ac ac_matched rin_max_ohm}
 
+# Gain step from two states
+
+near ac_step.step_db 1e-4 {[db20 4.0]} {figure step ac_step step_db}
+near ac_step.low_gain_900m_db 1e-4 {[db20 1.5]} {figure ac ac_step gain_900m_db}
+near ac_step.low_imbalance_max_db 1e-4 {[db20 2.0]} {figure ac ac_step imbalance_max_db}
+near ac_step.swapped {1e-4} {-[db20 4.0]} {
+    set dir [variant ac_step_swapped ac_step]
+    file rename $dir/ac.dat $dir/low.dat
+    file rename $dir/ac_high.dat $dir/ac.dat
+    file rename $dir/low.dat $dir/ac_high.dat
+    dict get [measure::step $dir] step_db
+}
+cli_fails step.missing_high {step -dir [set dir [variant ac_step_no_high ac_step]; file delete $dir/ac_high.dat; set dir]}
+cli_fails step.missing_low {step -dir [set dir [variant ac_step_no_low ac_step]; file delete $dir/ac.dat; set dir]}
+cli_fails step.garbled_number {step -dir [set dir [variant ac_step_garbled ac_step]; garble $dir/ac_high.dat; set dir]}
+cli_fails step.missing_vector {step -dir [set dir [variant ac_step_no_vector ac_step]; drop_vector $dir/ac_high.dat outn; set dir]}
+
 # Worst of band
 
 near lowpass_on.gain_min_db 1e-3 {[lowpass_db 1.4e9]} {figure ac lowpass_on gain_min_db}

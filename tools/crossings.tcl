@@ -3,7 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set config benches/crossings.toml
-set benches {ac noise startup}
+set benches {ac ac_low noise startup gainstep}
 set corners {
     slow_cold_high {ss 1.32 -20 wcs}
     fast_hot_low   {ff 1.08 85 bcs}
@@ -13,6 +13,7 @@ set corners {
 set shown {
     ac.gain_min_db ac.s11_max_db ac.imbalance_max_db noise.nf_max_db
     startup.quiet_pp_mv startup.xpxn_window_pp_mv startup.vbp_v
+    ac_low.step_db ac_low.s11_max_db gainstep.settle_us gainstep.glitch_pp_mv
 }
 
 # Run each corner and keep what it prints

@@ -1,0 +1,87 @@
+* Pribal input compression at 900 MHz in low gain
+
+.include design/pribal.spice
+.include benches/fixture.spice
+xdut vdd 0 in ibias outp outn vdd pribal
+vsupply supply 0 {vdd}
+
+* Drive 900 MHz with an amplitude that the control block writes
+vamplitude amplitude 0 pwl(0 0 1 0)
+bsource emf 0 v = sin(2*pi*900e6*time) * v(amplitude)
+
+* The default reltol halves the time of the levels above -6 dBm and moved P1dB by 0.2 dB
+* at typ and 0.1 dB at slow_cold against reltol=1e-4 with seven levels.
+.options method=gear reltol=1e-3
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Set the available powers in dBm, a dwell for each, and the record of two windows
+* The sweep runs to 0 dBm. Levels below -10 dBm are linear within 0.2 dB (typ), so
+* they are sparse, and -25 dBm stays for the common-mode shift.
+set levels = ( -40 -25 -6 -3 0 )
+let dwell = 0.6u
+let edge = 1n
+let record = 300n
+let step = 40p
+
+* Count the levels
+let count = 0
+foreach power $levels
+  let count = count + 1
+end
+
+* Hold each available power for a dwell, after a 1 ns edge from the one before
+let points = vector(2 + 4*count)
+let points[0] = 0
+let points[1] = 0
+let k = 0
+foreach power $levels
+  let peak = sqrt(8*50*1e-3*10^($power/10))
+  let points[2 + 4*k] = k*dwell + edge
+  let points[3 + 4*k] = peak
+  let points[4 + 4*k] = (k + 1)*dwell
+  let points[5 + 4*k] = peak
+  let k = k + 1
+end
+alter @vamplitude[pwl] = points
+
+* Run every level at once
+* 40 ps steps as in the high-gain sweep
+let stop = count*dwell
+save v(outp) v(outn) v(emf) v(xdut.xcm)
+tran $&step $&stop 0 $&step
+linearize outp outn emf xdut.xcm
+set run = $curplot
+let outp = v(outp)
+let outn = v(outn)
+let emf = v(emf)
+let xcm = v(xdut.xcm)
+shell rm -f compression.idx
+
+* Write the end of each level, two windows long
+let k = 0
+while k < count
+  let last = floor((k + 1)*dwell/step + 0.5)
+  let first = last - floor(record/step + 0.5)
+  let cut_time = time[first, last]
+  let cut_outp = outp[first, last]
+  let cut_outn = outn[first, last]
+  let cut_emf = emf[first, last]
+  let cut_xcm = xcm[first, last]
+  set index = "$&k"
+  setplot new
+  let time = {$run}.cut_time
+  let outp = {$run}.cut_outp
+  let outn = {$run}.cut_outn
+  let emf = {$run}.cut_emf
+  let xcm = {$run}.cut_xcm
+  setscale time
+  wrdata level{$index}.dat outp outn emf xcm
+  echo level{$index}.dat >> compression.idx
+  setplot $run
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,11 @@
+# Post-tree timing repair
+
+# Time the built tree
+set ::clock_tree_built 1
+source $::env(CONTROL_SDC)
+estimate_parasitics -placement
+
+# Repair and legalise
+repair_timing_helper
+detailed_placement
+check_placement -verbose

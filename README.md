@@ -17,6 +17,13 @@ overdrive, through a reference that tracks the overdrive over process, supply
 and temperature, and source followers in isolated p-wells drive the mixer. A
 start-up path holds the loads fully on until the bias has arrived.
 
+A switched gain step lowers the gain by about 11 dB for strong nearby
+transmitters. PMOS switches in series with rppd turn on beside each load, and
+the common-mode reference drops with them through a matched RC. The
+synthesisable block `pribal_gain_control` synchronises the AGC's request and
+allows one change in each dwell of 4096 clock cycles. `doc/datasheet.rst` is
+the user guide.
+
 ```
                           VDD
                            |
@@ -33,7 +40,13 @@ start-up path holds the loads fully on until the bias has arrived.
  IBIAS --->| pribal_bias: reference mirrors, CG and CS replicas,  |
            | tracking reference, common-mode OTA driving VBP,     |
            | start-up path, RC-filtered outputs                   |
-           +------------------------------------------------------+
+           +------------------------------------------------^-----+
+                                                            | SW, reference switch
+           +---------------------+   GAINLOW   +------------+-----+
+ CLK ----->| pribal_gain_control |------------>| pribal_gain_step |--> XP, XN
+ RST_N --->| synchroniser, dwell |             | switched branches|
+ REQUEST ->| (SystemVerilog)     |             | 10:7 beside loads|
+           +---------------------+             +------------------+
 ```
 
 ## Results
@@ -90,10 +103,12 @@ design failure has a note in `doc/failures/`.
 | IN | input | 50 ohm RF input, near 0.40 V DC at typical; DC-block the antenna path |
 | IBIAS | input | 50 uA reference current into the pin |
 | OUTP, OUTN | output | differential output to the mixer RF port, near 0.68 V DC at typical |
+| GAINLOW | input | gain step from the control block's `gain_low`: VSS for high gain, VDD for low gain |
 
 ## Building and testing
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout,
+Icarus Verilog, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, Yosys,
 Tcl 8.6 and `signoff`, the project's sign-off tool, which is installed on the
 project's machines and is not part of this repository. `.ci/run` checks for
 each of them.
@@ -103,6 +118,10 @@ each of them.
     make extracted    # the core's GDS, its extraction and the netlist with its MOS units restored
     make crossings    # the shortest benches at the crossing corners, outside CI, into doc/crossings.rst
     make doc-images   # the core schematic and layout pictures in doc/images/
+    make datasheet-plots  # the datasheet's curves in doc/images/, from the last signoff run
+    make control      # the gain-control testbench and reset test in Icarus
+    make control-flow # the gain-control block through the PDK's stock OpenROAD flow
+    make model-records    # two-tone and gain-against-power records on the real-number model
 
 `make test` ends each sign-off with its verdict. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
@@ -112,10 +131,13 @@ listed in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| `design/` | xschem schematics and symbols of the three leaf cells, and the hand-written top level `pribal.spice` |
+| `design/` | xschem schematics and symbols of the four leaf cells, and the hand-written top level `pribal.spice` |
+| `rtl/` | the gain-step control block in SystemVerilog |
+| `flow/` | the OpenROAD flow configuration, constraints and script for the control block |
+| `model/` | the real-number SystemVerilog model, its testbench and the script of its long records |
 | `layout/` | the Magic Tcl script that draws `pribal_core`, the script that restores its MOS units in the extracted netlist, and the picture script |
-| `tools/` | `crossings.tcl`, which runs the crossing corners and writes `doc/crossings.rst` |
-| `benches/` | ngspice benches around `pribal`, the shared fixture, and `measure.tcl`, which turns their data into figures |
-| `tests/` | known-answer circuits for every measurement, run by `tests/run.tcl`, and the planted faults in `tests/faults/` |
+| `tools/` | `crossings.tcl`, which runs the crossing corners and writes `doc/crossings.rst`, and `datasheet_plots.tcl`, which draws the datasheet's curves |
+| `benches/` | ngspice benches around `pribal`, the shared fixture, `measure.tcl` and `gainstep.tcl`, which turn their data into figures, the model bench `model.tcl`, and the control block's testbenches and their script `control.tcl` |
+| `tests/` | known-answer cases for every measurement, run by `tests/run.tcl`, `tests/gainstep.tcl` and `tests/model.tcl`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`pribal.toml` for the whole circuit, `pribal_core.toml` for the drawn core), the locked limits and the pending list |
-| `doc/` | the design review table, the crossings table, notes on design failures and the pictures in `doc/images/` |
+| `doc/` | the datasheet, the guides to the control block and the model, the design review table, the crossings table, notes on design failures and the pictures in `doc/images/` |
