@@ -93,12 +93,18 @@ doc-images: schematic-png layout-png
 	@klayout -zz -rd png=doc/images/pribal_core_layout.png -rd width=700 -r layout/layout_png.py
 	@echo "wrote doc/images/pribal_core_schematic.png and doc/images/pribal_core_layout.png"
 
-.PHONY: datasheet-plots
+.PHONY: datasheet-plots datasheet-table
 
 # Draw the datasheet's curves from the last signoff run of signoff/pribal.toml
 datasheet-plots:
 	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
 	@tclsh tools/datasheet_plots.tcl build/signoff/pribal/spec doc/images
+
+# Write the datasheet's and the README's table from the last extracted signoff run and a
+# schematic run into build/sch (signoff sim signoff/pribal.toml BENCHES --schematic --out build/sch);
+# EXTRACTED_RUN and SCHEMATIC_RUN name the two runs in the table
+datasheet-table:
+	@tclsh tools/datasheet_table.tcl build/signoff/pribal/spec build/sch/spec "$(EXTRACTED_RUN)" "$(SCHEMATIC_RUN)"
 
 .PHONY: control control-flow
 

@@ -6,6 +6,11 @@ xdut vdd 0 in ibias outp outn 0 pribal
 vsupply supply 0 {vdd}
 vsource emf 0 dc 0 ac 1
 
+* With the default gmin the operating point of one mismatch sample (fast_cold, seed 12)
+* went to NaN through gmin and source stepping. A smaller gmin solves it, and the other
+* 123 runs of the four corners gave the same figures within 1e-5 (2026-12-23).
+.options gmin=1e-14
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -11,7 +11,8 @@ bsource emf 0 v = sin(2*pi*900e6*time) * v(amplitude)
 
 * The default reltol halves the time of the levels above -6 dBm and moved P1dB by 0.2 dB
 * at typ and 0.1 dB at slow_cold against reltol=1e-4 with seven levels.
-.options method=gear reltol=1e-3
+* KLU as in the high-gain sweep, a quarter faster than SPARSE 1.3 with the same level gains.
+.options method=gear reltol=1e-3 klu
 
 .control
 set wr_singlescale
@@ -19,8 +20,10 @@ set wr_vecnames
 
 * Set the available powers in dBm, a dwell for each, and the record of two windows
 * The sweep runs to 0 dBm. Levels below -10 dBm are linear within 0.2 dB (typ), so
-* they are sparse, and -25 dBm stays for the common-mode shift.
+* they are sparse, and -25 dBm stays for the common-mode shift. The first level starts
+* from the operating point with a small tone, so 0.4 us is enough for it.
 set levels = ( -40 -25 -6 -3 0 )
+let opening = 0.4u
 let dwell = 0.6u
 let edge = 1n
 let record = 300n
@@ -32,16 +35,17 @@ foreach power $levels
   let count = count + 1
 end
 
-* Hold each available power for a dwell, after a 1 ns edge from the one before
+* Hold each available power for its dwell, after a 1 ns edge from the one before;
+* level k ends at opening + k*dwell
 let points = vector(2 + 4*count)
 let points[0] = 0
 let points[1] = 0
 let k = 0
 foreach power $levels
   let peak = sqrt(8*50*1e-3*10^($power/10))
-  let points[2 + 4*k] = k*dwell + edge
+  let points[2 + 4*k] = (k gt 0)*(opening + (k - 1)*dwell) + edge
   let points[3 + 4*k] = peak
-  let points[4 + 4*k] = (k + 1)*dwell
+  let points[4 + 4*k] = opening + k*dwell
   let points[5 + 4*k] = peak
   let k = k + 1
 end
@@ -49,7 +53,7 @@ alter @vamplitude[pwl] = points
 
 * Run every level at once
 * 40 ps steps as in the high-gain sweep
-let stop = count*dwell
+let stop = opening + (count - 1)*dwell
 save v(outp) v(outn) v(emf) v(xdut.xcm)
 tran $&step $&stop 0 $&step
 linearize outp outn emf xdut.xcm
@@ -63,7 +67,7 @@ shell rm -f compression.idx
 * Write the end of each level, two windows long
 let k = 0
 while k < count
-  let last = floor((k + 1)*dwell/step + 0.5)
+  let last = floor((opening + k*dwell)/step + 0.5)
   let first = last - floor(record/step + 0.5)
   let cut_time = time[first, last]
   let cut_outp = outp[first, last]

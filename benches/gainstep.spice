@@ -31,7 +31,8 @@ abridge [gain_low] [gainlow] bridge
 vgainlow gainlow 0 dc 0
 .endif
 
-.options method=gear reltol=1e-4
+* KLU, a quarter faster than SPARSE 1.3 in the compression sweep with the same results there
+.options method=gear reltol=1e-4 klu
 
 .control
 set wr_singlescale

@@ -18,7 +18,8 @@ eprobe_drain4 probe_d4 0 xdut.xn 0 1
 xprobe3 probe_d3 probe_g probe_s probe_s sg13_lv_pmos w=2u l=0.13u ng=1 mm_ok=0
 xprobe4 probe_d4 probe_g probe_s probe_s sg13_lv_pmos w=2u l=0.13u ng=1 mm_ok=0
 
-.options method=gear reltol=1e-4
+* KLU, a quarter faster than SPARSE 1.3 in the compression sweep with the same results there
+.options method=gear reltol=1e-4 klu
 
 .control
 set wr_singlescale

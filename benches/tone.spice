@@ -15,7 +15,8 @@ vsource emf 0 dc 0 sin(0 6.3246m 900meg {onset})
 vstep stepmark 0 pwl(0 0 25p 1 50p 0 r=0 td={onset - 10n})
 rstep stepmark 0 1k
 
-.options method=gear reltol=1e-4
+* KLU, a quarter faster than SPARSE 1.3 in the compression sweep with the same results there
+.options method=gear reltol=1e-4 klu
 
 .control
 set wr_singlescale

@@ -167,7 +167,10 @@ Results
 The table gives the figures of ``signoff sim signoff/pribal.toml model --corner CORNER
 --out build/model/sim/CORNER -j 2``, run on 2026-12-23 with the drawn core extracted and the
 other cells as schematics. The transistors' P1dB is interpolated between the transient's
-levels. The run times were taken with other simulations sharing the machine.
+levels. The run times were taken with other simulations sharing the machine, and before the
+transient asked for the KLU solver and the extracted core lost its row-end dummies (see the design failure
+note Sign-off over CI's time), which together cut a transient's time by about 45 percent at
+the same level gains.
 
 .. list-table::
    :header-rows: 1

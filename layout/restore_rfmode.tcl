@@ -74,6 +74,7 @@ if {![string match -nocase "*extracted by Magic*" [lindex $lines 0]]} {
 }
 set kept {}
 set found [dict create]
+set dummies 0
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
     set first [string tolower [lindex $words 0]]
@@ -85,6 +86,13 @@ foreach line $lines {
     set model [lindex $words 5]
     if {![string match sg13_lv_?mos $model]} { lappend kept $line; continue }
     lassign [lrange $words 1 4] drain gate source bulk
+    # A dummy at a row's end has all four terminals on one net: it carries no current and
+    # loads no node, and the match ignores it. Left in, the core's 68 dummies took about a
+    # quarter of a transient's time (typ, two compression levels) for the same level gains.
+    if {[llength [lsort -unique [string tolower [list $drain $gate $source $bulk]]]] == 1} {
+        incr dummies
+        continue
+    }
     set group [key $model $gate $bulk $drain $source]
     if {![dict exists $units $group]} { lappend kept $line; continue }
     foreach net [lrange $words 1 4] { dict set spelling [string tolower $net] $net }
@@ -147,4 +155,5 @@ foreach line $kept {
     puts $handle $line
 }
 close $handle
+puts "restore_rfmode: left out $dummies dummies with all terminals on one net"
 puts "restore_rfmode: wrote $output"

@@ -68,10 +68,10 @@ proc noise_curve {dir} {
     return $rows
 }
 
-# Gain against available power
-proc power_curve {dir} {
+# Gain against available power, with the settle bound that the bench's post uses
+proc power_curve {dir settle} {
     set rows {}
-    set levels [measure::compression_sweep $dir 900e6 50.0 0.05]
+    set levels [measure::compression_sweep $dir 900e6 50.0 $settle]
     set reference [lindex $levels 0 1]
     foreach level $levels {
         lassign $level power gain
@@ -85,7 +85,7 @@ foreach corner $corners {
     puts "datasheet: $corner"
     write_columns [file join $work ac_$corner.dat] "GHz gain_db s11_db" [ac_curves [run_dir ac $corner]]
     write_columns [file join $work noise_$corner.dat] "GHz nf_db" [noise_curve [run_dir noise $corner]]
-    write_columns [file join $work power_$corner.dat] "dBm gain_db change_db" [power_curve [run_dir compression $corner]]
+    write_columns [file join $work power_$corner.dat] "dBm gain_db change_db" [power_curve [run_dir compression $corner] 0.05]
 }
 foreach bench {ac_low compression_low} kind {ac power} {
     foreach corner $corners {
@@ -93,14 +93,14 @@ foreach bench {ac_low compression_low} kind {ac power} {
         if {$kind eq "ac"} {
             write_columns [file join $work ${bench}_$corner.dat] "GHz gain_db s11_db" [ac_curves $dir]
         } else {
-            write_columns [file join $work ${bench}_$corner.dat] "dBm gain_db change_db" [power_curve $dir]
+            write_columns [file join $work ${bench}_$corner.dat] "dBm gain_db change_db" [power_curve $dir 0.2]
         }
     }
 }
 
 # Plot with gnuplot
 set plot {
-set terminal png size 640,400 font ",10"
+set terminal pngcairo size 640,400 font ",10"
 set termoption noenhanced
 set grid
 set key bottom left
@@ -136,6 +136,7 @@ plot for [i=1:4] "WORK/ac_".word(corners,i).".dat" using 1:2 with lines lw 2 lc 
 
 unset object 1
 unset logscale x
+set xtics autofreq
 set output "IMAGES/compression.png"
 set xrange [-40:0]
 set xlabel "Available input power at 900 MHz (dBm)"
