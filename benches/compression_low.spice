@@ -11,7 +11,8 @@ bsource emf 0 v = sin(2*pi*900e6*time) * v(amplitude)
 
 * The default reltol halves the time of the levels above -6 dBm and moved P1dB by 0.2 dB
 * at typ and 0.1 dB at slow_cold against reltol=1e-4 with seven levels.
-* KLU as in the high-gain sweep, a quarter faster than SPARSE 1.3 with the same level gains.
+* KLU as in the high-gain sweep. With it and the extracted core's dummies left out, the
+* low-gain P1dB moved under 0.01 dB at typ and slow_cold (2026-12-23).
 .options method=gear reltol=1e-3 klu
 
 .control

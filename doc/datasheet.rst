@@ -6,7 +6,8 @@ Pribal is a wideband inductorless balun low-noise amplifier on IHP SG13G2 at
 50 ohm single-ended antenna path to its input and the RF port of a passive
 mixer to its two outputs. It covers 400 MHz to 1.4 GHz, which holds the 450
 and 900 MHz ISM bands and the 600 MHz and 1.4 GHz WMTS bands, over 1.08 to
-1.32 V and -20 to 85 C. A switched gain step lowers the gain by about 11 dB
+1.32 V and -20 to 85 C. A switched gain step lowers the gain by 10.6 to 11.9 dB (extracted, the
+table's run)
 when a strong transmitter is near.
 
 Operation
@@ -145,7 +146,8 @@ the gain 2 to 3 clock cycles later, but never within 4096 cycles of reset or of
 the last change. A change settles within the time given in the table above,
 well inside the dwell, so you can keep using the output while it settles.
 
-Note that in low gain the 900 MHz gain first rises by up to 1.3 dB as the
+Note that in low gain the 900 MHz gain first rises by up to 1.3 dB (extracted,
+the table's run, at typ) as the
 input grows, because the common-mode loop is about ten times slower there and
 the loads' mean drop grows under a strong signal. Your AGC should allow for
 this before the gain compresses near 0 dBm.
@@ -187,8 +189,10 @@ Known limitations
   failure note Noise figure above the specification records three attempts.
 - The imbalance between the outputs is marginal under mismatch: mean plus
   three sigma of 30 samples misses the 1.5 dB limit at typ, slow_cold (by
-  0.0004 dB) and fast_cold in high gain and at fast_cold in low gain on the draws of the table, and met it
-  at every corner on an earlier draw (1.08 to 1.35 dB). The design failure note
+  0.0004 dB) and fast_cold in high gain and at fast_cold in low gain on the
+  draws of the table (extracted and schematic alike), and met it at every
+  corner on an earlier extracted netlist that held the layout's dummies (1.08
+  to 1.36 dB, signoff run started 2026-12-23 19:08 UTC). The design failure note
   Sign-off over CI's time gives both.
 - In low gain the DC solution is not unique: a solver can reach a second
   operating point with a collapsed input stage. The gain-step transient reaches
@@ -196,10 +200,12 @@ Known limitations
   the other has not been analysed.
 - The stretch rows (3.5 dB noise figure at typ, -10 dB S11 at the worst
   corner) are missed.
-- The gain step is 10.6 to 12.1 dB rather than the planned 12 dB, because the
+- The gain step is 10.6 to 11.9 dB (extracted, the table's run) rather than
+  the planned 12 dB, because the
   common-mode amplifier's input range stops the low-gain drop near
   VDD - 0.1 V.
-- In low gain the 900 MHz gain rises by up to 1.3 dB before it compresses.
+- In low gain the 900 MHz gain rises by up to 1.3 dB before it compresses
+  (extracted, the table's run).
 - The bias generator, the followers and the gain step have no layout yet, and
   the design rules of the DF core that are not met are listed in
   ``signoff/pending``.

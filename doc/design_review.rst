@@ -210,7 +210,7 @@ and whatever is still open is on ``signoff/pending``.
      - The restored netlist leaves out MOS devices with all terminals on one net, the transient decks use KLU, the first level lasts 0.4 us, the high-gain sweep drops -21 dBm, and the low-gain sweep's row comes first among the project rows. P1dB moved less than 0.01 dB.
      - ``p1db``, ``low_p1db`` and ``model_gain`` rows, CI's time; note on the sign-off time in ``doc/failures``
    * - 35
-     - Without the dummies the mismatch draws follow the schematic's, and the imbalance reads 1.52 dB at typ, 1.5004 dB at slow_cold and 1.65 dB at fast_cold, the low-gain imbalance 1.52 dB at fast_cold, against 1.08 to 1.35 dB with the dummies in. In low gain the solver can also reach a second operating point (4.8 ohm input).
+     - Without the dummies the mismatch draws follow the schematic's, and the imbalance (extracted, signoff run of 2026-12-23 22:14 UTC) reads 1.52 dB at typ, 1.5004 dB at slow_cold and 1.65 dB at fast_cold, the low-gain imbalance 1.52 dB at fast_cold, against 1.08 to 1.36 dB with the dummies in. In low gain the solver can also reach a second operating point (4.8 ohm input).
      - misses the imbalance rows; a wrong low-gain state
      - Open: both rows and the second state are listed in ``signoff/pending``. The ac deck takes gmin=1e-14 for one sample whose operating point went to NaN.
      - ``imbalance`` and ``low_imbalance`` rows; note on the sign-off time in ``doc/failures``

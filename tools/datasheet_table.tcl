@@ -162,15 +162,22 @@ proc cell {row corner} {
     return [join $shown " / "]
 }
 
-# Status of a row from the extracted run alone: met, missed or not run
-proc status {row} {
+# Worst extracted value of a row over every corner, or "" where it was not run
+proc overall {row} {
     global extracted
     set name [dict get $row name]
     if {![dict exists $extracted $name]} {
+        return ""
+    }
+    return [worst $row [concat {*}[dict values [dict get $extracted $name]]]]
+}
+
+# Status of a row from the extracted run alone: met, missed or not run
+proc status {row} {
+    set value [overall $row]
+    if {$value eq ""} {
         return "not run"
     }
-    set numbers [concat {*}[dict values [dict get $extracted $name]]]
-    set value [worst $row $numbers]
     if {([dict exists $row min] && $value < [dict get $row min]) || ([dict exists $row max] && $value > [dict get $row max])} {
         return "missed"
     }
@@ -220,11 +227,7 @@ lappend rst "" "The control block's rows come from its RTL benches and its harde
     "standard-cell libraries itself)." "" ".. list-table::" "   :header-rows: 1" "" \
     "   * - Row" "     - Limit" "     - Value" "     - Status"
 foreach row $digital {
-    set name [dict get $row name]
-    set value ""
-    if {[dict exists $extracted $name]} {
-        set value [number [worst $row [concat {*}[dict values [dict get $extracted $name]]]]]
-    }
+    set value [number [overall $row]]
     lappend rst "   * - [label $row]" "     - [limit_text $row]" "     - $value" "     - [status $row]"
 }
 set path [file join $root doc datasheet_results.rst]
@@ -244,12 +247,7 @@ foreach row [concat $analog $digital] {
         lappend cells [cell $row $corner]
     }
     if {$row in $digital} {
-        set name [dict get $row name]
-        set value ""
-        if {[dict exists $extracted $name]} {
-            set value [number [worst $row [concat {*}[dict values [dict get $extracted $name]]]]]
-        }
-        set cells [list $value "" "" ""]
+        set cells [list [number [overall $row]] "" "" ""]
     }
     lappend md "| [string map {| \\|} [label $row]] | [limit_text $row] | [join $cells { | }] | [status $row] |"
 }

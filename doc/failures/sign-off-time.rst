@@ -10,7 +10,8 @@ corner in high gain, 851 to 1010 s in low gain) and the model bench (419 to
 598 s a corner, most of it its short compression run). Under the fault on Rf3
 and Rf4 the model bench ran its four corners in two rounds of about 300 s.
 
-Causes, each measured on two levels of the high-gain sweep at typ:
+Causes, each measured by ngspice on a copy of the extracted typ deck of the
+high-gain sweep cut to two levels:
 
 - Magic extracts the 68 dummies at the ends of the core's rows as MOS devices
   with all four terminals on one net. They carry no current and load no node,
@@ -57,7 +58,7 @@ On the new draws the imbalance reads 1.52 dB at typ, 1.5004 dB at slow_cold and
 (mean plus three sigma of 30 samples), and the low-gain imbalance 1.52 dB at
 fast_cold, over their 1.5 dB limits; the schematic reads 1.53 and 1.69 dB in
 high gain and 1.50 dB in low gain. The netlist with dummies had read 1.08 to
-1.35 dB. Both rows are therefore marginal on the draw and are listed as
+1.36 dB (signoff run started 2026-12-23 19:08 UTC). Both rows are therefore marginal on the draw and are listed as
 unmet. That the solver can reach a second operating point in low gain is a
 fault of the circuit, not of the benches; the gain-step transient reaches the
 working one from high gain, and the fault is listed as open

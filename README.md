@@ -17,7 +17,8 @@ overdrive, through a reference that tracks the overdrive over process, supply
 and temperature, and source followers in isolated p-wells drive the mixer. A
 start-up path holds the loads fully on until the bias has arrived.
 
-A switched gain step lowers the gain by about 11 dB for strong nearby
+A switched gain step lowers the gain by 10.6 to 11.9 dB (extracted, the run of
+the results table) for strong nearby
 transmitters. PMOS switches in series with rppd turn on beside each load, and
 the common-mode reference drops with them through a matched RC. The
 synthesisable block `pribal_gain_control` synchronises the AGC's request and
