@@ -23,7 +23,7 @@ set wr_vecnames
 * the last 300 ns give two windows of 150 ns to compare. The first level starts from the
 * operating point with a small tone, so it only has to outlast the coupling networks: 0.4 us.
 * The levels are dense where the gain falls (P1dB -12.4 to -17.4 dBm, extracted core with
-* the gain step, all corners, sign-off run of 2026-12-23) and sparse elsewhere; -25 dBm
+* the gain step, all corners, sign-off run started 2026-12-23 19:08 UTC) and sparse elsewhere; -25 dBm
 * brackets a P1dB below -18 dBm, and -21 dBm was left out to keep the sweep inside CI's time.
 set levels = ( -40 -25 -18 -15 -12 )
 let opening = 0.4u

@@ -187,7 +187,7 @@ and whatever is still open is on ``signoff/pending``.
    * - 30
      - With REF within 0.1 V of VDD the common-mode amplifier's input pair leaves saturation, so the low-gain drop stops near 0.09 V and the step near 9.6 dB.
      - a short gain step
-     - More branch conductance, so the loads need less overdrive, and REF kept at the top of the amplifier's range. The step is 11 to 12 dB rather than the planned 12 dB.
+     - More branch conductance, so the loads need less overdrive, and REF kept at the top of the amplifier's range. The step is 10.6 to 11.9 dB (extracted, signoff run started 2026-12-23 22:14 UTC) rather than the planned 12 dB.
      - ``gain_step`` row; note on low-gain headroom in ``doc/failures``
    * - 31
      - Icarus runs once in an ngspice process, so an AC run after the mixed-signal transient meets a dead co-simulation.
