@@ -80,11 +80,12 @@ N -640 -480 -340 -480 {lab=GR}
 N -340 -480 -340 -400 {lab=GR}
 N -340 -400 -280 -400 {lab=GR}
 C {lab_wire.sym} -640 -570 0 0 {name=l4 lab=GR}
-C {sg13g2_pr/sg13_lv_nmos.sym} -660 -400 0 0 {name=M1R l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} -660 -400 0 0 {name=M1R l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} -640 -400 0 1 {name=l5 lab=VSS}
-T {M1R 12u/0.13u
-3 fingers of 4 um
-M1 over 40} -720 -440 0 1 0.3 0.3 {}
+T {M1R 8u/0.13u
+2 fingers of 4 um
+M1 over 32, a little denser
+than M1 so IN sits near 0.37 V} -720 -440 0 1 0.3 0.3 {}
 N -640 -370 -640 -330 {lab=INR}
 C {lab_wire.sym} -640 -350 0 0 {name=l6 lab=INR}
 C {sg13g2_pr/rppd.sym} -640 -300 0 0 {name=RIN w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -177,13 +178,13 @@ N 300 960 640 960 {lab=VSS}
 
 T {Tracking reference} -1380 200 0 0 0.4 0.4 {}
 N -1160 300 -1160 350 {lab=VDD}
-C {sg13g2_pr/rppd.sym} -1160 380 0 0 {name=RT w=0.5u l=70u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1160 380 0 0 {name=RT w=0.5u l=150u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N -1160 410 -1160 440 {lab=REF}
 C {lab_wire.sym} -1160 425 0 0 {name=l21 lab=REF}
-C {sg13g2_pr/rppd.sym} -1160 470 0 0 {name=RB w=0.5u l=130u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1160 470 0 0 {name=RB w=0.5u l=50u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N -1160 500 -1160 530 {lab=VX}
 C {lab_wire.sym} -1160 515 0 0 {name=l22 lab=VX}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1180 560 0 0 {name=MR l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1180 560 0 0 {name=MR l=0.3u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 N -1160 530 -1160 560 {lab=VX}
 C {lab_pin.sym} -1200 560 0 0 {name=l23 lab=VBPS}
 N -1160 590 -1160 960 {lab=VSS}
@@ -201,12 +202,15 @@ T {MRS 4u/0.13u and RSH 0.5u x 30u
 shunt RT in low gain, so REF
 rises to the top of the OTA's
 input range (VDD - 0.1 V, typ)} -1390 -10 0 0 0.3 0.3 {}
-T {RT 0.5u x 70u, RB 0.5u x 130u
-MR 8u/0.13u, source and
-body on VX, gate on VBPS
-(VBP as the loads see it)
-REF sits 0.35 of the loads'
-overdrive under VDD} -1140 640 0 0 0.3 0.3 {}
+T {RT 0.5u x 150u, RB 0.5u x 50u
+MR 8u/0.3u, the loads' length,
+source and body on VX,
+gate on VBPS (VBP as the
+loads see it)
+REF sits 0.75 of the loads'
+overdrive under VDD, so the
+drop is 0.37 V and the loads
+stay under 0.8 of it} -1140 640 0 0 0.3 0.3 {}
 
 T {Common-mode amplifier} -860 200 0 0 0.4 0.4 {}
 N -880 300 -880 370 {lab=VDD}

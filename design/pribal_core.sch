@@ -31,20 +31,22 @@ N 560 -1000 560 -850 {lab=VDD}
 N 560 -850 560 -820 {lab=VDD}
 N 700 -1000 700 -850 {lab=VDD}
 C {lab_pin.sym} 560 -1000 0 0 {name=l1 lab=VDD}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} -540 -820 0 1 {name=M3[1:2] l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1 lvs_model=rfpmos hide_texts=true}
-C {sg13g2_pr/rppd.sym} -700 -820 2 1 {name=R3 w=2u l=3.75u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {M3[1:2] XP load, 2 x 16u/0.13u
-8 fingers of 2 um, triode
-Rg 2.2 ohm est., 12.5 ohm simulated:
-25 ohm per unit
-R3 2u x 3.75u, 490 ohm, sets the balance} -740 -900 0 1 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 540 -820 0 0 {name=M4[1:4] l=0.13u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1 lvs_model=rfpmos hide_texts=true}
-C {sg13g2_pr/rppd.sym} 700 -820 2 1 {name=R4[1:3] w=2u l=3u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {M4[1:4] XN load, 4 x 18u/0.13u
-9 fingers of 2 um, triode
-Rg 1.0 ohm est., 6.2 ohm simulated:
-25 ohm per unit
-R4 3 bars of 2u x 3u in parallel, 130 ohm} 800 -900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} -540 -820 0 1 {name=M3[1:2] l=0.3u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1 lvs_model=rfpmos hide_texts=true}
+C {sg13g2_pr/rppd.sym} -700 -820 2 1 {name=R3[1:2] w=2u l=4.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {M3[1:2] XP load, 2 units of 8u/0.3u
+4 fingers of 2 um, about a quarter of I1
+0.3 um: quieter per siemens than 0.13 um
+Rg 1.9 ohm est., 11 ohm simulated:
+22 ohm per unit
+R3 2 bars of 2u x 4.2u, 275 ohm,
+carries three quarters of I1} -740 -900 0 1 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 540 -820 0 0 {name=M4[1:7] l=0.3u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1 lvs_model=rfpmos hide_texts=true}
+C {sg13g2_pr/rppd.sym} 700 -820 2 1 {name=R4[1:7] w=2u l=4.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {M4[1:7] XN load, 7 units of M3's cell
+3.5 x M3, balances XN against XP
+Rg 0.6 ohm est., 3.1 ohm simulated:
+22 ohm per unit
+R4 7 bars of R3's bar, 79 ohm} 800 -900 0 0 0.3 0.3 {}
 
 N -520 -820 -420 -820 {lab=G3}
 N -420 -820 -330 -820 {lab=G3}
@@ -90,12 +92,13 @@ N 1120 -660 1240 -660 {lab=XN}
 C {lab_wire.sym} 420 -620 0 0 {name=l6 lab=XN}
 
 T {Common-gate stage} -1100 -560 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} -540 -400 0 1 {name=M1[1:8] l=0.13u w=60u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos hide_texts=true}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} -540 -400 0 1 {name=M1[1:4] l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos hide_texts=true}
 C {lab_pin.sym} -560 -400 0 0 {name=l7 lab=VSS}
-T {M1[1:8] CG, 8 x 60u/0.13u
-15 fingers of 4 um
-1.7 mA, gm1 29 mS at gm/Id 17
-Rg 0.7 ohm est., 5 ohm simulated:
+T {M1[1:4] CG, 4 units of 64u/0.13u
+16 fingers of 4 um, drains inside
+1.7 mA, gm1 24.5 mS at gm/Id 14
+sized down for the XP and IN capacitance
+Rg 1.1 ohm est., 10 ohm simulated:
 40 ohm per unit} -620 -500 0 1 0.3 0.3 {}
 N -520 -400 0 -400 {lab=VGCG}
 N 0 -400 520 -400 {lab=VGCG}
@@ -108,13 +111,14 @@ N -560 -240 -560 -200 {lab=IN}
 N -560 -200 -560 -30 {lab=IN}
 N -1240 -200 -560 -200 {lab=IN}
 N -560 -240 -170 -240 {lab=IN}
-C {sg13g2_pr/sg13_lv_nmos.sym} -580 0 0 0 {name=M6[1:4] l=1u w=36u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} -580 0 0 0 {name=M6[1:6] l=0.5u w=36u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} -560 0 0 1 {name=l10 lab=VSS}
 N -560 30 -560 60 {lab=S6}
 C {lab_wire.sym} -560 45 0 0 {name=l11 lab=S6}
 C {sg13g2_pr/rppd.sym} -560 90 0 0 {name=R6[1:6] w=2u l=2.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N -560 120 -560 300 {lab=VSS}
-T {M6[1:4] sink, 4 x 36u/1u, 9 fingers
+T {M6[1:6] sink, 6 x 36u/0.5u, 9 fingers
+wide and short for a low Vdsat
 R6 6 bars in parallel, 52 ohm} -440 -10 0 0 0.3 0.3 {}
 
 T {Sink mirror} -1200 -140 0 0 0.4 0.4 {}
@@ -124,13 +128,13 @@ N -980 -60 -900 -60 {lab=ISINK}
 N -1040 -60 -1040 0 {lab=ISINK}
 N -1040 0 -1020 0 {lab=ISINK}
 N -980 -60 -980 -30 {lab=ISINK}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 0 0 0 {name=M5 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 0 0 0 {name=M5 l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} -980 0 0 1 {name=l12 lab=VSS}
 N -980 30 -980 60 {lab=S5}
 C {lab_wire.sym} -980 45 0 0 {name=l13 lab=S5}
 C {sg13g2_pr/rppd.sym} -980 90 0 0 {name=R5 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N -980 120 -980 300 {lab=VSS}
-T {M5 8u/1u diode, 2 fingers
+T {M5 12u/0.5u diode, 3 fingers
 R5 0.94 kohm, 18 x R6
 1:18 from the 100 uA ISINK} -1200 150 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -870 -60 3 1 {name=RG6 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -145,23 +149,24 @@ T {RG6 and C6: 28 ns
 filter on the sink gate} -920 -140 0 0 0.3 0.3 {}
 
 T {Cascoded common-source stage} 620 -540 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 540 -400 0 0 {name=M7[1:8] l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos hide_texts=true}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 540 -400 0 0 {name=M7[1:10] l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos hide_texts=true}
 C {lab_pin.sym} 560 -400 0 1 {name=l15 lab=VSS}
-T {M7[1:8] cascode, 8 x 32u/0.13u
+T {M7[1:10] cascode, 10 x 32u/0.13u
 8 fingers of 4 um
-Rg 1.1 ohm est., 5 ohm simulated:
+Rg 0.9 ohm est., 4 ohm simulated:
 40 ohm per unit} 620 -480 0 0 0.3 0.3 {}
 N 560 -370 560 -30 {lab=Y}
 C {lab_wire.sym} 560 -200 0 0 {name=l16 lab=Y}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 540 0 0 0 {name=M2[1:16] l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos hide_texts=true}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 540 0 0 0 {name=M2[1:20] l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos hide_texts=true}
 N 560 0 560 30 {lab=VSS}
-T {M2[1:16] CS, 16 x 32u/0.13u
+T {M2[1:20] CS, 20 x 32u/0.13u
 8 fingers of 4 um
-4.3 mA, gm2 58 mS, n about 2
-Rg 0.6 ohm est., 2.5 ohm simulated:
+5.4 mA, gm2 75 mS, n about 3
+for its channel noise
+Rg 0.45 ohm est., 2 ohm simulated:
 40 ohm per unit} 620 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -140 -240 3 0 {name=CIN[1:6] model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-T {CIN 6 units, 8.1 pF, about 8 times
+C {sg13g2_pr/cap_cmim.sym} -140 -240 3 0 {name=CIN[1:8] model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+T {CIN 8 units, 10.8 pF, about 8 times
 the M2 and M7 gate load} -260 -210 0 0 0.3 0.3 {}
 N -110 -240 160 -240 {lab=G2}
 N 160 -240 160 0 {lab=G2}
