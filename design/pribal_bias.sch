@@ -148,7 +148,7 @@ C {sg13g2_pr/cap_cmim.sym} 1000 -430 0 0 {name=CFG model=cap_cmim w=50u l=50u m=
 C {lab_pin.sym} 1000 -400 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 760 -320 0 0 {name=l16 lab=BR}
 N 760 -320 800 -320 {lab=BR}
-C {sg13g2_pr/rppd.sym} 830 -320 3 1 {name=RFB w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 830 -320 3 1 {name=RFB w=0.5u l=8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 860 -320 1000 -320 {lab=VBCS}
 N 1000 -320 1240 -320 {lab=VBCS}
 C {sg13g2_pr/cap_cmim.sym} 1000 -290 0 0 {name=CFB model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
@@ -160,8 +160,12 @@ N 860 -180 1000 -180 {lab=VBF}
 N 1000 -180 1240 -180 {lab=VBF}
 C {sg13g2_pr/cap_cmim.sym} 1000 -150 0 0 {name=CFF model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -120 0 0 {name=l19 lab=VSS}
-T {52 kohm and 3.75 pF each
-0.8 MHz corner} 760 -80 0 0 0.3 0.3 {}
+T {RFG, RFF 52 kohm, CFG, CFB,
+CFF 3.75 pF: 0.8 MHz corner
+RFB only 4.2 kohm, because CIN
+couples the rise of IN into
+VBCS and the CS current must
+arrive with the CG current} 760 -80 0 0 0.3 0.3 {}
 
 N -1200 300 -1160 300 {lab=VDD}
 N -1160 300 -880 300 {lab=VDD}
