@@ -175,7 +175,7 @@ Layout
    :width: 480
 
 The core (``pribal_core``) is drawn in Magic by ``layout/pribal_core.tcl``:
-182.6 um by 214.9 um, with zero DRC errors and an LVS match. The two loads and
+158.6 um by 201.5 um, with zero DRC errors and an LVS match. The two loads and
 their coupling networks are mirrored about the centre line, the CG and CS
 devices are interdigitated units with dummies, and the sink mirror is
 common-centroid. The bias generator, the followers and the gain step are still

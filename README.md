@@ -114,7 +114,7 @@ in `doc/design_review.rst`, and each design failure has a note in
 
 ![Core schematic](doc/images/pribal_core_schematic.png)
 
-![Core layout, 182.6 um by 214.9 um](doc/images/pribal_core_layout.png)
+![Core layout, 158.6 um by 201.5 um](doc/images/pribal_core_layout.png)
 
 ## Ports
 
