@@ -74,14 +74,8 @@ proc resistor {w l} {
 
 # Draw a tap ring on its centre line with a Metal4 bus strapped along each long side
 proc ring {kind x1 y1 x2 y2 straps} {
-    if {$kind eq "ntap"} {
-        set diffusion nsd
-        set contact nsc
-        rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
-    } else {
-        set diffusion psd
-        set contact psc
-    }
+    lassign [expr {$kind eq "ntap" ? "nsd nsc" : "psd psc"}] diffusion contact
+    if {$kind eq "ntap"} { rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}] }
     foreach {a1 b1 a2 b2 along} [list $x1 $y1 $x2 $y1 x  $x1 $y2 $x2 $y2 x  $x1 $y1 $x1 $y2 y  $x2 $y1 $x2 $y2 y] {
         rect $diffusion [expr {$a1 - 0.18}] [expr {$b1 - 0.18}] [expr {$a2 + 0.18}] [expr {$b2 + 0.18}]
         rect m1 [expr {$a1 - 0.13}] [expr {$b1 - 0.13}] [expr {$a2 + 0.13}] [expr {$b2 + 0.13}]
@@ -315,9 +309,7 @@ foreach side {-1 1} {
 }
 
 # Place the XN shunt right of the loads, its top plate on the XN spine
-set cxn_x [expr {27.6 + $cxn_w / 2.0}]
-set cxn_y [expr {27.6 + $cxn_l / 2.0}]
-cell_at $mim_cxn $cxn_x $cxn_y
+cell_at $mim_cxn [expr {27.6 + $cxn_w / 2.0}] [expr {27.6 + $cxn_l / 2.0}]
 rect m6 25.18 28.0 28.3 31.0
 via 5 26.0 29.5
 vwire m5 26.0 28.3 29.5 0.82
