@@ -103,9 +103,10 @@ Rg 1.1 ohm est., 10 ohm simulated:
 N -520 -400 0 -400 {lab=VGCG}
 N 0 -400 520 -400 {lab=VGCG}
 C {lab_wire.sym} -300 -400 0 0 {name=l8 lab=VGCG}
-C {sg13g2_pr/cap_cmim.sym} 0 -370 0 0 {name=CG model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -370 0 0 {name=CG[1:2] model=cap_cmim w=30u l=15u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -340 0 0 {name=l9 lab=VSS}
-T {VGCG decoupling} 90 -380 0 0 0.3 0.3 {}
+T {VGCG decoupling, one half
+at each end of the cascode row} 90 -380 0 0 0.3 0.3 {}
 N -560 -370 -560 -240 {lab=IN}
 N -560 -240 -560 -200 {lab=IN}
 N -560 -200 -560 -30 {lab=IN}
