@@ -42,19 +42,58 @@ proc key {model gate bulk a b} {
     string tolower "$model $gate $bulk $ends"
 }
 
+# Split an instance line into its name, nets, model and parameters
+proc instance {words} {
+    set count [llength $words]
+    for {set i 1} {$i < $count} {incr i} {
+        if {[string first = [lindex $words $i]] >= 0} break
+    }
+    if {$i < 3} { fail "cannot read the instance '[join $words]'" }
+    list [lindex $words 0] [lrange $words 1 $i-2] [lindex $words $i-1] [parameters [lrange $words $i end]]
+}
+
+# Passives are known by their model, their nets and their size. The first two terminals
+# of a resistor or capacitor may come in either order; a third (a resistor's bulk) may not.
+proc size {values what} {
+    foreach quantity {w l} {
+        if {![dict exists $values $quantity]} { fail "$what has no $quantity" }
+        lappend size [format %.4g [number [dict get $values $quantity]]]
+    }
+    return $size
+}
+
+proc passive_key {model nets size} {
+    set nets [string tolower $nets]
+    set ends [lsort [lrange $nets 0 1]]
+    string tolower "$model {$ends} {[lrange $nets 2 end]} {$size}"
+}
+
 lassign $argv schematic extracted output
 if {$output eq ""} { fail "usage: tclsh layout/restore_rfmode.tcl SCHEMATIC EXTRACTED OUTPUT" }
 
-# Group the schematic's MOS units by their nets
+# Group the schematic's MOS units by their nets, and its passives by nets and size
 set inside 0
+set passives [dict create]
+set schematic_nets [dict create]
 foreach line [read_lines $schematic] {
     set words [regexp -all -inline {\S+} $line]
     set first [string tolower [lindex $words 0]]
-    if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq "pribal_core"} { set inside 1; continue }
+    if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq "pribal_core"} {
+        foreach net [lrange $words 2 end] { dict set schematic_nets [string tolower $net] 1 }
+        set inside 1
+        continue
+    }
     if {$first eq ".ends"} { set inside 0 }
     if {!$inside || ![string match x* $first]} continue
     set model [lindex $words 5]
-    if {![string match sg13_lv_?mos $model]} continue
+    if {![string match sg13_lv_?mos $model]} {
+        lassign [instance $words] name nets model values
+        if {[dict exists $values m] && [dict get $values m] != 1} { fail "$name has m=[dict get $values m]; repeat the unit instead" }
+        foreach net $nets { dict set schematic_nets [string tolower $net] 1 }
+        dict lappend passives [passive_key $model $nets [size $values $name]] $name
+        continue
+    }
+    foreach net [lrange $words 1 4] { dict set schematic_nets [string tolower $net] 1 }
     set values [parameters [lrange $words 6 end]]
     set rf [expr {[dict exists $values rfmode] && [dict get $values rfmode] == 1}]
     if {[dict exists $values m] && [dict get $values m] != 1} { fail "[lindex $words 0] has m=[dict get $values m]; repeat the unit instead" }
@@ -75,6 +114,8 @@ if {![string match -nocase "*extracted by Magic*" [lindex $lines 0]]} {
 set kept {}
 set found [dict create]
 set dummies 0
+set extracted_passives {}
+set touches [dict create]
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
     set first [string tolower [lindex $words 0]]
@@ -84,7 +125,16 @@ foreach line $lines {
         default { fail "cannot read the line '$line'" }
     }
     set model [lindex $words 5]
-    if {![string match sg13_lv_?mos $model]} { lappend kept $line; continue }
+    if {![string match sg13_lv_?mos $model]} {
+        # Keep the passive where it stands, so that mismatch draws keep their order, and
+        # name it below
+        lassign [instance $words] name nets model values
+        foreach net $nets { dict incr touches [string tolower $net] }
+        lappend extracted_passives [list [llength $kept] $name $nets $model $values]
+        lappend kept $line
+        continue
+    }
+    foreach net [lrange $words 1 4] { dict incr touches [string tolower $net] }
     lassign [lrange $words 1 4] drain gate source bulk
     # A dummy at a row's end has all four terminals on one net: it carries no current and
     # loads no node, and the match ignores it. Left in, the core's 68 dummies took about a
@@ -144,6 +194,105 @@ dict for {group members} $units {
     puts [format "restore_rfmode: %-28s %3d fingers into %2d units" $group \
         [llength [dict get $found $group]] [llength $members]]
 }
+
+# Give each extracted resistor and capacitor its schematic name, so that benches and the
+# noise budget find R3, R4, RF3 and the others under the same names in both views. A
+# passive is known by its model, nets and size; equal ones take the schematic's names in
+# order. A resistor drawn as a series chain, joined by nets that the schematic lacks and
+# nothing else touches, takes its device's name with _s1, _s2 ... A resistor with both
+# ends on one net is a dummy and is named XDUMMY1, XDUMMY2 ...
+set renamed [dict create]
+set leftover {}
+set shorted 0
+foreach passive $extracted_passives {
+    lassign $passive index name nets model values
+    if {[string equal -nocase [lindex $nets 0] [lindex $nets 1]]} {
+        dict set renamed $index XDUMMY[incr shorted]
+        continue
+    }
+    set key [passive_key $model $nets [size $values $name]]
+    if {[dict exists $passives $key] && [llength [dict get $passives $key]]} {
+        set names [dict get $passives $key]
+        dict set renamed $index [lindex $names 0]
+        dict set passives $key [lrange $names 1 end]
+    } else {
+        lappend leftover $passive
+    }
+}
+
+# Join the leftover resistors into chains through nets of their own
+set joints [dict create]
+foreach passive $leftover {
+    lassign $passive index name nets
+    if {[llength $nets] != 3} continue
+    foreach net [lrange $nets 0 1] {
+        set net [string tolower $net]
+        if {![dict exists $schematic_nets $net]} { dict lappend joints $net $index }
+    }
+}
+set chained 0
+foreach passive $leftover {
+    lassign $passive index name nets model values
+    if {[dict exists $renamed $index] || [llength $nets] != 3} continue
+    # Walk to one end of the chain, then along it to the other
+    set by_index [dict create]
+    foreach other $leftover { dict set by_index [lindex $other 0] $other }
+    set chain [list $index]
+    set ends {}
+    foreach direction {0 1} {
+        set at $index
+        set net [string tolower [lindex $nets $direction]]
+        while {[dict exists $joints $net] && [llength [dict get $joints $net]] == 2 && [dict get $touches $net] == 2} {
+            set next [lsearch -inline -not -exact [dict get $joints $net] $at]
+            if {$next eq "" || $next in $chain} break
+            if {$direction} { lappend chain $next } else { set chain [linsert $chain 0 $next] }
+            set next_nets [string tolower [lindex [dict get $by_index $next] 2]]
+            set net [lindex [lsearch -inline -all -not -exact [lrange $next_nets 0 1] $net] 0]
+            set at $next
+        }
+        lappend ends $net
+    }
+    if {[llength $chain] < 2} continue
+    set length 0.0
+    set first [dict get $by_index [lindex $chain 0]]
+    set width [number [dict get [lindex $first 4] w]]
+    set bulk [string tolower [lindex $first 2 2]]
+    set alike 1
+    foreach member $chain {
+        lassign [dict get $by_index $member] - member_name member_nets member_model member_values
+        if {$member_model ne $model || [string tolower [lindex $member_nets 2]] ne $bulk
+                || abs([number [dict get $member_values w]] - $width) > 1e-3 * $width} { set alike 0 }
+        set length [expr {$length + [number [dict get $member_values l]]}]
+    }
+    if {!$alike} continue
+    set key [passive_key $model [list {*}$ends $bulk] [list [format %.4g $width] [format %.4g $length]]]
+    if {![dict exists $passives $key] || ![llength [dict get $passives $key]]} continue
+    set names [dict get $passives $key]
+    set segment 0
+    foreach member $chain { dict set renamed $member "[lindex $names 0]_s[incr segment]" }
+    dict set passives $key [lrange $names 1 end]
+    incr chained
+}
+
+# Every passive must have found its schematic device, and every device its passive
+set strays {}
+foreach passive $leftover {
+    lassign $passive index name nets model values
+    if {![dict exists $renamed $index]} {
+        lappend strays "$name [join $nets] $model w=[dict get $values w] l=[dict get $values l]"
+    }
+}
+if {[llength $strays]} { fail "no schematic device for the extracted [join $strays {; }]" }
+set missing {}
+dict for {key names} $passives {
+    foreach name $names { lappend missing "$name ($key)" }
+}
+if {[llength $missing]} { fail "no extracted device for [join $missing {; }]" }
+dict for {index name} $renamed {
+    lset kept $index [regsub {^\S+} [lindex $kept $index] $name]
+}
+puts [format "restore_rfmode: named %d resistors and capacitors after the schematic, %d series chains, %d shorted dummies" \
+    [expr {[dict size $renamed] - $shorted}] $chained $shorted]
 
 # Write the units where the subcircuit ends
 set handle [open $output w]

@@ -158,7 +158,7 @@ listed in `signoff/pending`.
 | `rtl/` | the gain-step control block in SystemVerilog |
 | `flow/` | the OpenROAD flow configuration, constraints and script for the control block |
 | `model/` | the real-number SystemVerilog model, its testbench and the script of its long records |
-| `layout/` | the Magic Tcl script that draws `pribal_core`, the script that restores its MOS units in the extracted netlist, and the picture script |
+| `layout/` | the Magic Tcl script that draws `pribal_core`, the script that restores its MOS units and its resistors' and capacitors' schematic names in the extracted netlist, and the picture script |
 | `tools/` | `crossings.tcl`, which runs the crossing corners and writes `doc/crossings.rst`, `datasheet_plots.tcl`, which draws the datasheet's curves, and `datasheet_table.tcl`, which writes the results table of the datasheet and of this README |
 | `benches/` | ngspice benches around `pribal`, the shared fixture, `measure.tcl` and `gainstep.tcl`, which turn their data into figures, the model bench `model.tcl`, and the control block's testbenches and their script `control.tcl` |
 | `tests/` | known-answer cases for every measurement, run by `tests/run.tcl`, `tests/gainstep.tcl` and `tests/model.tcl`, and the planted faults in `tests/faults/` |
