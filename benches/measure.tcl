@@ -13,7 +13,7 @@ namespace eval measure {
         ac          {-z0 50.0}
         step        {-z0 50.0}
         noise       {-rs 50.0}
-        budget      {-rs 50.0 -freq 900e6}
+        budget      {-rs 50.0}
         tone        {-freq 900e6 -band 5e-3 -hold 1e-6}
         compression {-freq 900e6 -rs 50.0 -settle 0.05}
         loopgain    {-fmin 1e3 -fmax 1e10}
@@ -32,9 +32,10 @@ namespace eval measure {
     # A pattern is matched without case on the device path below xdut, and
     # the parts list names the noise parts that the row takes (* for all).
     # The first row to match a part takes it, and other takes what is left.
-    # Every pattern must match a device, unless the row says optional. Passives are
-    # optional because the extracted core keeps Magic's names for them, so there their
-    # noise falls under other.
+    # Every pattern must match a device, unless the row says optional. The passives are
+    # optional so that the budget still reads a core that has none on a row. The extracted
+    # core names its passives after the schematic (layout/restore_rfmode.tcl), and a core
+    # device that keeps Magic's name is refused, so every term means the same in both views.
     variable noise_terms {
         {load_m3      xcore.xm3*   *}
         {load_m3      xcore.xr3*   *                           optional}
@@ -53,6 +54,13 @@ namespace eval measure {
         {followers    xfollower.*  *}
     }
     variable noise_rest other
+
+    # The spots of the budget: the suffix of each figure, the frequency, and the file that
+    # the noise bench prints there
+    variable budget_spots {
+        {900m 900e6 contributions_900m.txt}
+        {1g4  1.4e9 contributions_1g4.txt}
+    }
 
     # RF devices, and the parts that prove rfmode=1 on each
     # The kit's model keeps a small gate resistance without rfmode, so the
@@ -614,11 +622,23 @@ proc measure::device_path {name} {
     return $path
 }
 
-# Measure the noise budget at the spot frequency, term by term
+# Measure the noise budget term by term at each spot, as excess_TERM_SPOT
 proc measure::budget {dir args} {
     set options [options budget $args]
-    set rs [dict get $options -rs]
-    set spot [dict get $options -freq]
+    variable budget_spots
+    set figures {}
+    foreach spot $budget_spots {
+        lassign $spot suffix freq file
+        set terms [budget_terms [file join $dir $file] [dict get $options -rs] $freq]
+        dict for {term value} $terms {
+            lappend figures excess_${term}_$suffix $value
+        }
+    }
+    return $figures
+}
+
+# Share the noise listed at one frequency among the terms of the budget
+proc measure::budget_terms {path rs spot} {
     variable boltzmann
     variable source_kelvin
     variable noise_terms
@@ -627,7 +647,6 @@ proc measure::budget {dir args} {
     variable rf_parts
     variable print_slack
 
-    set path [file join $dir contributions.txt]
     set values [read_print $path]
     foreach name {frequency inoise_spectrum onoise_spectrum} {
         if {![dict exists $values $name]} {
@@ -684,8 +703,14 @@ proc measure::budget {dir args} {
         }
     }
 
-    # Refuse a missing device and a netlist without rfmode
+    # Refuse a missing device, a core device under Magic's name and a netlist without rfmode
     set paths [lmap name [dict keys $devices] {device_path $name}]
+    foreach name [dict keys $devices] {
+        if {[regexp -nocase {^xcore\.x[0-9]+\.} [device_path $name]]} {
+            error "$path: $name keeps Magic's instance name, so its noise would fall under\
+                $noise_rest; name the extracted devices after the schematic (layout/restore_rfmode.tcl)"
+        }
+    }
     foreach row $noise_terms {
         lassign $row row_term pattern parts optional
         if {$optional ne "optional" && [lsearch -nocase -glob $paths $pattern] < 0} {
@@ -717,11 +742,7 @@ proc measure::budget {dir args} {
         error [format "%s: the terms add up to %.4g, F - 1 is %.4g" $path $sum $excess]
     }
 
-    set figures {}
-    dict for {term value} $terms {
-        lappend figures excess_$term $value
-    }
-    return $figures
+    return $terms
 }
 
 # Check a linearized time grid

@@ -15,8 +15,10 @@ noise v(outp,outn) vsource dec 40 100meg 3g
 setplot noise1
 wrdata noise.dat inoise_spectrum
 
-* List each device's noise at 900 MHz for the budget
+* List each device's noise at 900 MHz and at 1.4 GHz, the band's top, for the budget
 noise v(outp,outn) vsource lin 1 900meg 900meg 1
-print all > contributions.txt
+print all > contributions_900m.txt
+noise v(outp,outn) vsource lin 1 1.4g 1.4g 1
+print all > contributions_1g4.txt
 .endc
 .end

@@ -103,7 +103,7 @@ and whatever is still open is on ``signoff/pending``.
      - The kit's rfmode model gives every NMOS instance about 40 ohm of gate resistance whatever its fingers.
      - wrong NF on the schematic, and a different one after extraction
      - RF devices are unit instances (M2 as 16), each estimate is written beside its device, and the extracted netlist restores the same units with rfmode=1. Simulation carries 40 ohm over the unit count, above the geometric estimate.
-     - ``excess_cs_gate``; ``layout/restore_rfmode.tcl``; the noise budget fails on a netlist whose RF devices have no substrate network
+     - ``excess_cs_gate_900m`` and ``excess_cs_gate_1g4``; ``layout/restore_rfmode.tcl``; the noise budget fails on a netlist whose RF devices have no substrate network
    * - 14
      - A triode rule of Vds at 0.6 of the overdrive allows gm3 = 1.5 gds3, which puts the DF loop gain near 1.5.
      - breaks loop gain and start-up

@@ -158,6 +158,18 @@ proc data_case {case target} {
     return $dir
 }
 
+# Copy a noise budget case, listed at 900 MHz in DECK.txt and at 1.4 GHz in DECK_1g4.txt,
+# into one folder under the names that the noise bench prints
+proc budget_case {deck} {
+    global cases_dir build_dir
+    set dir [file join $build_dir $deck]
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join $cases_dir $deck.txt] [file join $dir contributions_900m.txt]
+    file copy [file join $cases_dir ${deck}_1g4.txt] [file join $dir contributions_1g4.txt]
+    return $dir
+}
+
 # Measure each kind once per folder
 
 array set measured {}
@@ -167,7 +179,7 @@ proc figures {kind deck args} {
     set key [list $kind $deck {*}$args]
     if {![info exists measured($key)]} {
         if {$kind eq "budget"} {
-            set dir [data_case $deck contributions.txt]
+            set dir [budget_case $deck]
         } else {
             set dir [simulate $deck]
         }
@@ -457,12 +469,16 @@ proc zero_part {path device part} {
     write_print $path $lines
 }
 
+# Edit a copy of the budget case: path names its 900 MHz list, path_1g4 its 1.4 GHz list
 proc budget_variant {name edits} {
     set dir [file join $::build_dir $name]
     file delete -force $dir
     file mkdir $dir
-    file copy [file join [data_case budget_terms contributions.txt] contributions.txt] $dir
-    set path [file join $dir contributions.txt]
+    foreach file [glob -directory [budget_case budget_terms] *] {
+        file copy $file $dir
+    }
+    set path [file join $dir contributions_900m.txt]
+    set path_1g4 [file join $dir contributions_1g4.txt]
     eval $edits
     return $dir
 }
@@ -744,30 +760,65 @@ foreach deck {nf_pad_25c nf_pad_85c} {
 near nf_term_25c.rs_100 0.002 {10.0*log10(1.5)} {figure noise nf_term_25c nf_max_db -rs 100}
 near rppd_noise.thermal 0.01 1.0 {rppd_ratio}
 
-# Noise budget on a printed noise plot with known shares, F - 1 = 1.53
+# Noise budget on a printed noise plot with known shares, F - 1 = 1.53 at 900 MHz
 # xm2 comes as two bus units and xm7 as two suffixed units, xr4 and xr5 are
 # absent, and xm2 leaves 0.003 in parts of no xm2 row to other.
-foreach {term share} {
-    load_m3 0.40 load_m4 0.20 cs_channel 0.18 cs_gate 0.05 cs_substrate 0.08
-    sink 0.37 cg_residue 0.08 cascode 0.04 followers 0.08 other 0.05
+# The 1.4 GHz list is the same circuit with each device's power scaled by its term's
+# ratio of shares (loads, sink, CG and followers), F - 1 = 1.76 there.
+foreach {term share share_1g4} {
+    load_m3 0.40 0.42  load_m4 0.20 0.22  cs_channel 0.18 0.18  cs_gate 0.05 0.05
+    cs_substrate 0.08 0.08  sink 0.37 0.30  cg_residue 0.08 0.12  cascode 0.04 0.04
+    followers 0.08 0.30  other 0.05 0.05
 } {
-    near budget_terms.$term 1e-5 $share "figure budget budget_terms excess_$term"
+    near budget_terms.${term}_900m 1e-5 $share "figure budget budget_terms excess_${term}_900m"
+    near budget_terms.${term}_1g4 1e-5 $share_1g4 "figure budget budget_terms excess_${term}_1g4"
 }
+near budget_terms.figure_count 0 20 {llength [dict keys [figures budget budget_terms]]}
 near budget_no_xr3.load_m3 1e-5 0.30 {
     dict get [measure::budget [budget_variant budget_no_xr3 {
         edit_print $path {set name [string map {xcore.xr3 xcore.xq3} $name]}
-    }]] excess_load_m3
+    }]] excess_load_m3_900m
 }
-near budget_no_xr3.other 1e-5 0.15 {dict get [measure::budget [file join $build_dir budget_no_xr3]] excess_other}
+near budget_no_xr3.other 1e-5 0.15 {dict get [measure::budget [file join $build_dir budget_no_xr3]] excess_other_900m}
+near budget_no_xr3.load_m3_1g4 1e-5 0.42 {dict get [measure::budget [file join $build_dir budget_no_xr3]] excess_load_m3_1g4}
 near budget_upper_case.load_m4 1e-5 0.20 {
     dict get [measure::budget [budget_variant budget_upper_case {
         edit_print $path {set name [string map {xcore.xm4 XCORE.XM4} $name]}
-    }]] excess_load_m4
+    }]] excess_load_m4_900m
 }
 near budget_output_high.sink 1e-5 {0.37/1.003**2} {
     dict get [measure::budget [budget_variant budget_output_high {
         edit_print $path {if {$name eq "onoise_spectrum"} {set value [expr {$value*1.003}]}}
-    }]] excess_sink
+    }]] excess_sink_900m
+}
+near budget_output_high_1g4.sink 1e-5 {0.30/1.003**2} {
+    dict get [measure::budget [budget_variant budget_output_high_1g4 {
+        edit_print $path_1g4 {if {$name eq "onoise_spectrum"} {set value [expr {$value*1.003}]}}
+    }]] excess_sink_1g4
+}
+near budget_output_high_1g4.sink_900m 1e-5 0.37 {
+    dict get [measure::budget [file join $build_dir budget_output_high_1g4]] excess_sink_900m
+}
+
+# The two lists swapped: each is refused by its frequency
+fails_with budget_swapped.frequency "*listed at 1.4e+09 Hz, expected 9e+08 Hz*" {
+    measure::budget [budget_variant budget_swapped {
+        file rename $path $path.900m
+        file rename $path_1g4 $path
+        file rename $path.900m $path_1g4
+    }]
+}
+
+# A core device under Magic's name would put its noise under other
+fails_with budget_magic_name.refused "*xcore.x92.nr1*Magic's instance name*" {
+    measure::budget [budget_variant budget_magic_name {
+        edit_print $path {set name [string map {xcore.xr3 xcore.x92} $name]}
+    }]
+}
+fails_with budget_magic_name_1g4.refused "*contributions_1g4.txt*xcore.x13*Magic's instance name*" {
+    measure::budget [budget_variant budget_magic_name_1g4 {
+        edit_print $path_1g4 {set name [string map {xcore.xr6 xcore.x13} $name]}
+    }]
 }
 fails_with budget_output_higher.sum "*terms add up to*" {
     measure::budget [budget_variant budget_output_higher {
@@ -1036,7 +1087,7 @@ near window_swing.walk_7 1e-12 0.0 {window_swing_error 400 11 7.3e-9}
 
 cli_prints cli.ac {figures ac ac_ideal} {ac -dir [simulate ac_ideal]}
 cli_prints cli.noise {figures noise nf_pad_85c} {noise -dir [simulate nf_pad_85c]}
-cli_prints cli.budget {figures budget budget_terms} {budget -dir [data_case budget_terms contributions.txt]}
+cli_prints cli.budget {figures budget budget_terms} {budget -dir [budget_case budget_terms]}
 cli_prints cli.noise_rs {figures noise nf_term_25c -rs 100} {noise -rs 100 -dir [simulate nf_term_25c]}
 cli_prints cli.tone {figures tone tone_two -freq 450e6} {tone -dir [simulate tone_two] -freq 450e6}
 cli_prints cli.compression {figures compression comp_expand} {compression -dir [simulate comp_expand]}
@@ -1090,6 +1141,10 @@ cli_fails budget.garbled_line {budget -dir [budget_variant budget_garbled_line {
 cli_fails budget.missing_input {budget -dir [budget_variant budget_no_input {edit_print $path {if {$name eq "inoise_spectrum"} {set keep 0}}}]}
 cli_fails budget.wrong_frequency {budget -dir [budget_variant budget_800m {edit_print $path {if {$name eq "frequency"} {set value 8e8}}}]}
 cli_fails budget.total_twice {budget -dir [budget_variant budget_total_twice {write_text $path "[read_text $path]onoise_rsupply = 1e-10\n"}]}
+cli_fails budget.missing_1g4 {budget -dir [budget_variant budget_no_1g4 {file delete $path_1g4}]}
+cli_fails budget.garbled_1g4 {budget -dir [budget_variant budget_garbled_1g4 {edit_print $path_1g4 {if {$name eq "onoise_n.xdut.xcore.xm3.nsg13_lv_pmos_idid"} {set value 2.2O7e-09}}}]}
+cli_fails budget.wrong_frequency_1g4 {budget -dir [budget_variant budget_1g3 {edit_print $path_1g4 {if {$name eq "frequency"} {set value 1.3e9}}}]}
+cli_fails budget.freq_option {budget -dir [budget_case budget_terms] -freq 900e6}
 cli_fails noise.negative_density {noise -dir [set dir [variant noise_negative nf_term_25c]; replace_field $dir/noise.dat 4 1 -8.9e-10; set dir]}
 
 # Bad tone data
