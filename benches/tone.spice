@@ -23,16 +23,17 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(in) v(xdut.vbp) v(xdut.xcm)
 
-* Run from the ramp, keeping 1.2 us before the onset and 60 ns after it
+* Run from the ramp, keeping everything from the end of the ramp at 1 us to 60 ns after
+* the onset, so that the bias record shows how long VBP and XCM have held before the tone
 * The 5 ps step sets the grid of linearize. The 0.2 ns limit replaces the 5 ps one that
 * ngspice would take from it, and carries ngspice through the relaxation edges near 1 us.
 * With a 1 ns limit the gain read 0.15 dB higher than with 10 ps forced steps (typ).
-let start = onset - 1.2u
+let start = 1u
 let stop = onset + 60n
 tran 5p $&stop $&start 0.2n uic
 set run = $curplot
 
-* Write the bias up to the onset
+* Write the bias from the end of the ramp up to the onset
 let before = floor(mean(time le onset)*length(time) + 0.5) - 1
 let cut_time = time[0, before]
 let cut_vbp = v(xdut.vbp)[0, before]

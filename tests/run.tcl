@@ -959,6 +959,28 @@ near tone_ideal.bump_inside_hold 0.012 0.9 {
     dict get [measure::tone $dir] bias_settled_us
 }
 
+# Bias recorded from the end of the ramp, as the tone bench writes it: VBP enters 5 mV of
+# its value 0.688 us and XCM 4.525 us before the onset, in a record of 5 us; a 10 mV
+# sample of XCM at 5.6 us makes XCM the later one, 0.395 us before the onset
+near tone_late.bias_settled_us 0.011 0.688 {figure tone tone_late bias_settled_us}
+near tone_late.gain_db 0.002 {[db20 4.0]} {figure tone tone_late gain_db}
+near tone_late.vbp_settled 0.011 4.525 {
+    set dir [variant tone_late_vbp_flat tone_late]
+    fill_vector $dir/bias.dat vbp 0.15
+    dict get [measure::tone $dir] bias_settled_us
+}
+near tone_late.xcm_later 0.011 0.395 {
+    set dir [variant tone_late_xcm_bump tone_late]
+    replace_near $dir/bias.dat 5.6e-6 2 0.91
+    dict get [measure::tone $dir] bias_settled_us
+}
+near tone_late.both_flat 1e-6 5.0 {
+    set dir [variant tone_late_flat tone_late]
+    fill_vector $dir/bias.dat vbp 0.15
+    fill_vector $dir/bias.dat xcm 0.9
+    dict get [measure::tone $dir] bias_settled_us
+}
+
 # Compression
 
 near comp_cubic.p1db_dbm 0.02 {[cubic_p1db 10.0 400.0 -40.0]} {figure compression comp_cubic p1db_dbm}
@@ -1159,6 +1181,8 @@ cli_fails tone.missing_bias {tone -dir [set dir [variant tone_missing_bias tone_
 cli_fails tone.bias_missing_vector {tone -dir [set dir [variant tone_bias_missing_vector tone_ideal]; drop_vector $dir/bias.dat xcm; set dir]}
 cli_fails tone.bias_after_window {tone -dir [set dir [variant tone_bias_after tone_ideal]; replace_field $dir/bias.dat end 0 2.001e-6; set dir]}
 cli_fails tone.bias_short {tone -dir [set dir [variant tone_bias_short tone_ideal]; keep_rows $dir/bias.dat {$x >= 1.5e-6}; set dir]}
+cli_fails tone.late_bias_garbled {tone -dir [set dir [variant tone_late_garbled tone_late]; garble $dir/bias.dat; set dir]}
+cli_fails tone.late_bias_missing {tone -dir [set dir [variant tone_late_no_bias tone_late]; file delete $dir/bias.dat; set dir]}
 cli_fails tone.no_input_tone {tone -dir [set dir [variant tone_no_input tone_ideal]; zero_vector $dir/tone.dat in; set dir]}
 
 # Bad compression data
