@@ -36,9 +36,20 @@ schematic-png:
 	@rsvg-convert -z 4 -b white build/doc/pribal_core.svg -o build/doc/pribal_core.png
 	@echo "wrote build/doc/pribal_core.png"
 
-typ: netlists
-	@for bench in tone ac noise; do \
-	    signoff sim signoff/pribal.toml $$bench --corner typ --samples 0 | grep "^$$bench typ:" || exit 1; \
+# The benches at typical on the extracted core. signoff sim exits 1 whenever a row is
+# missed, so each bench's line is read instead: it must list name=number pairs and
+# nothing else, and an error in their place fails the target.
+TYP_BENCHES := tone ac noise
+FIGURE := [a-z0-9_]+=[-+]?[0-9.]+([eE][-+]?[0-9]+)?
+
+typ: netlists extracted
+	@for bench in $(TYP_BENCHES); do \
+	    out=$$(signoff sim signoff/pribal.toml $$bench --corner typ --samples 0 2>&1); \
+	    lines=$$(printf '%s\n' "$$out" | grep "^$$bench typ: "); \
+	    if [ -z "$$lines" ] || printf '%s\n' "$$lines" | grep -Evq "^$$bench typ: $(FIGURE)(, $(FIGURE))*$$"; then \
+	        printf '%s\n' "$$out"; echo "make typ: $$bench printed no figures at typ"; exit 1; \
+	    fi; \
+	    printf '%s\n' "$$lines"; \
 	done
 
 test: netlists measure-tests signoff

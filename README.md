@@ -135,7 +135,7 @@ Tcl 8.6 and `signoff`, the project's sign-off tool, which is installed on the
 project's machines and is not part of this repository. `.ci/run` checks for
 each of them.
 
-    make              # netlists, then the tone, ac and noise benches at typical
+    make              # netlists and the extracted core, then the tone, ac and noise benches at typical; fails if one prints no figures
     make test         # measurement tests, layout and extraction, then signoff run on every configuration in signoff/
     make extracted    # the core's GDS, its extraction and the netlist with its MOS units restored
     make crossings    # the shortest benches at the crossing corners, outside CI, into doc/crossings.rst
