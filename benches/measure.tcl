@@ -1283,7 +1283,7 @@ proc measure::startup {dir args} {
         expr {$voltage*$current}
     }]
     set ends {}
-    foreach name {xp xn vbp vgcg in vdd vt3 vt4} {
+    foreach name {xp xn vbp vgcg in vdd vt3 vt4 im3 ir3 im4 ir4} {
         dict set ends $name [lindex [vector $data $name real] end]
     }
     dict set ends xcm [lindex $commons end]
@@ -1327,6 +1327,19 @@ proc measure::startup {dir args} {
         lappend ratios [expr {($supply - [dict get $ends $node])/$overdrive}]
     }
 
+    # Give each PMOS load's share of its node's current, against the rppd beside it
+    # Both currents flow from VDD into the node, as the bench's copies of the loads read them.
+    set shares {}
+    foreach load {3 4} {
+        set pmos [dict get $ends im$load]
+        set bar [dict get $ends ir$load]
+        if {$pmos < 0.0 || $bar < 0.0 || !($pmos + $bar > 0.0)} {
+            error [format "%s: load %d ends with %g A in M%d and %g A in R%d, no current from VDD into its node" \
+                $path $load $pmos $load $bar $load]
+        }
+        lappend shares [expr {$pmos/($pmos + $bar)}]
+    }
+
     list \
         quiet_pp_mv [expr {1000.0*$swing}] \
         power_mw [expr {1000.0*[mean $times $powers $start]}] \
@@ -1337,7 +1350,9 @@ proc measure::startup {dir args} {
         in_v [dict get $ends in] \
         xcm_v [dict get $ends xcm] \
         load3_ratio [lindex $ratios 0] \
-        load4_ratio [lindex $ratios 1]
+        load4_ratio [lindex $ratios 1] \
+        load3_share [lindex $shares 0] \
+        load4_share [lindex $shares 1]
 }
 
 # Run one kind from the command line

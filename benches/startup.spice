@@ -1,5 +1,19 @@
 * Pribal start-up after supply ramp
 
+* Copies of the core's loads for the current probes below: keep them equal to M3, R3, M4 and
+* R4 of design/pribal_core.sch when the core is resized. Each load is a count of identical
+* unit PMOS or rppd bars in parallel (a bar split in series counts as one of the summed l).
+* M3: 2 units of sg13_lv_pmos w=16u l=0.13u ng=8 rfmode=1 (XM3[1..2]); R3: one rppd w=2u l=3.75u (XR3)
+.param m3_units=2 m3_w=16u m3_l=0.13u m3_ng=8
+.param r3_bars=1 r3_w=2u r3_l=3.75u
+* M4: 4 units of sg13_lv_pmos w=18u l=0.13u ng=9 rfmode=1 (XM4[1..4]); R4: 3 rppd w=2u l=3u (XR4[1..3])
+.param m4_units=4 m4_w=18u m4_l=0.13u m4_ng=9
+.param r4_bars=3 r4_w=2u r4_l=3u
+.csparam m3_units={m3_units}
+.csparam r3_bars={r3_bars}
+.csparam m4_units={m4_units}
+.csparam r4_bars={r4_bars}
+
 .include design/pribal.spice
 .include benches/fixture.spice
 xdut vdd 0 in ibias outp outn 0 pribal
@@ -18,6 +32,21 @@ eprobe_drain4 probe_d4 0 xdut.xn 0 1
 xprobe3 probe_d3 probe_g probe_s probe_s sg13_lv_pmos w=2u l=0.13u ng=1 mm_ok=0
 xprobe4 probe_d4 probe_g probe_s probe_s sg13_lv_pmos w=2u l=0.13u ng=1 mm_ok=0
 
+* Probe the load currents
+* One unit of each load and one bar of each rppd, copies of the core's with no mismatch, sit
+* between the same ideal copies of VDD, VBP and their node, each fed through a 0 V source
+* from the VDD copy, so the deck reads the current that the core's load carries (DC, with RF3
+* and RF4 carrying no current, M3's and M4's gates sit at VBP). Devices cannot be probed by
+* name on the extracted netlist, which renumbers them.
+vcopy_m3 probe_s copy_m3 0
+xcopy_m3 probe_d3 probe_g copy_m3 probe_s sg13_lv_pmos w={m3_w} l={m3_l} ng={m3_ng} rfmode=1 mm_ok=0
+vcopy_r3 probe_s copy_r3 0
+xcopy_r3 probe_d3 copy_r3 0 rppd w={r3_w} l={r3_l} b=0 mm_ok=0
+vcopy_m4 probe_s copy_m4 0
+xcopy_m4 probe_d4 probe_g copy_m4 probe_s sg13_lv_pmos w={m4_w} l={m4_l} ng={m4_ng} rfmode=1 mm_ok=0
+vcopy_r4 probe_s copy_r4 0
+xcopy_r4 probe_d4 copy_r4 0 rppd w={r4_w} l={r4_l} b=0 mm_ok=0
+
 * KLU, a quarter faster than SPARSE 1.3 in the compression sweep with the same results there
 .options method=gear reltol=1e-4 klu
 
@@ -27,6 +56,7 @@ set wr_vecnames
 save v(outp) v(outn) v(in) v(vdd) @rsupply[i] @cdecap[i]
 + v(xdut.xp) v(xdut.xn) v(xdut.xcm) v(xdut.vbp) v(xdut.vgcg)
 + @n.xprobe3.nsg13_lv_pmos[vth] @n.xprobe4.nsg13_lv_pmos[vth]
++ i(vcopy_m3) i(vcopy_r3) i(vcopy_m4) i(vcopy_r4)
 
 * Ramp the supply and run 5 us
 * The 0.2 ns limit carries ngspice through the relaxation edges near 1 us, where 0.5 ns
@@ -46,6 +76,10 @@ let vdd = v(vdd)
 let ichip = @rsupply[i] - @cdecap[i]
 let vt3 = @n.xprobe3.nsg13_lv_pmos[vth]
 let vt4 = @n.xprobe4.nsg13_lv_pmos[vth]
-wrdata startup.dat outp outn xp xn xcm vbp vgcg in vdd ichip vt3 vt4
+let im3 = m3_units*i(vcopy_m3)
+let ir3 = r3_bars*i(vcopy_r3)
+let im4 = m4_units*i(vcopy_m4)
+let ir4 = r4_bars*i(vcopy_r4)
+wrdata startup.dat outp outn xp xn xcm vbp vgcg in vdd ichip vt3 vt4 im3 ir3 im4 ir4
 .endc
 .end

@@ -1087,6 +1087,14 @@ near startup_pwl.in_v 1e-9 0.3 {figure startup startup_pwl in_v}
 near startup_pwl.xcm_v 1e-9 0.95 {figure startup startup_pwl xcm_v}
 near startup_pwl.load3_ratio 1e-6 {0.25/(1.05 - 0.43)} {figure startup startup_pwl load3_ratio}
 near startup_pwl.load4_ratio 1e-6 {0.2/(1.05 - 0.45)} {figure startup startup_pwl load4_ratio}
+near startup_pwl.load3_share 1e-6 0.25 {figure startup startup_pwl load3_share}
+near startup_pwl.load4_share 1e-6 0.4 {figure startup startup_pwl load4_share}
+near startup_pmos_off.load3_share 1e-9 0.0 {
+    set dir [variant startup_pmos_off startup_pwl]
+    fill_vector $dir/startup.dat im3 0
+    dict get [measure::startup $dir] load3_share
+}
+near startup_pmos_off.load4_share 1e-6 0.4 {dict get [measure::startup [file join $build_dir startup_pmos_off]] load4_share}
 fails_with startup_pwl.bias_settles_late "*VBP last enters*" {figures startup startup_pwl -window 1.5e-6}
 
 # A later, larger burst and a later, smaller one beside the 25 mV ramp
@@ -1221,6 +1229,9 @@ cli_fails startup.missing_vector {startup -dir [set dir [variant startup_missing
 cli_fails startup.missing_threshold {startup -dir [set dir [variant startup_missing_threshold startup_pwl]; drop_vector $dir/startup.dat vt4; set dir]}
 cli_fails startup.dead_supply {startup -dir [set dir [variant startup_dead_supply startup_pwl]; zero_vector $dir/startup.dat vdd; set dir]}
 cli_fails startup.load_off {startup -dir [set dir [variant startup_load_off startup_pwl]; fill_vector $dir/startup.dat vt3 1.2; set dir]}
+cli_fails startup.missing_current {startup -dir [set dir [variant startup_missing_current startup_pwl]; drop_vector $dir/startup.dat ir4; set dir]}
+cli_fails startup.reverse_current {startup -dir [set dir [variant startup_reverse_current startup_pwl]; fill_vector $dir/startup.dat im4 -1e-4; set dir]}
+cli_fails startup.no_load_current {startup -dir [set dir [variant startup_no_load_current startup_pwl]; fill_vector $dir/startup.dat im3 0; fill_vector $dir/startup.dat ir3 0; set dir]}
 cli_fails startup.span_too_long {startup -dir [simulate startup_pwl] -span 2.2e-6}
 cli_fails startup.garbled_number {startup -dir [set dir [variant startup_garbled startup_pwl]; garble $dir/startup.dat; set dir]}
 cli_fails startup.window_too_long {startup -dir [simulate startup_pwl] -window 5e-6}

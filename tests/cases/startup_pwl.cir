@@ -28,6 +28,14 @@ vin in 0 0.3
 vvt3 vt3 0 0.43
 vvt4 vt4 0 0.45
 
+* load currents in A, which end with M3 carrying 0.5 of 2 mA (share 0.25) and M4 1.2 of
+* 3 mA (share 0.4); M3's current falls and R4's rises in the last microsecond, so only
+* the end values give these
+vim3 im3 0 pwl(0 0 2u 0.8m 3u 0.5m)
+vir3 ir3 0 pwl(0 0 3u 1.5m)
+vim4 im4 0 pwl(0 0 3u 1.2m)
+vir4 ir4 0 pwl(0 0 2u 1.0m 3u 1.8m)
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -35,6 +43,6 @@ set wr_vecnames
 tran 10n 3u 0 10n
 let vdd = v(vdd)
 let ichip = -i(vsupply)
-wrdata startup.dat outp outn xp xn xcm vbp vgcg in vdd ichip vt3 vt4
+wrdata startup.dat outp outn xp xn xcm vbp vgcg in vdd ichip vt3 vt4 im3 ir3 im4 ir4
 .endc
 .end
