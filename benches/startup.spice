@@ -1,14 +1,11 @@
 * Pribal start-up after supply ramp
 
-* Copies of the core's loads for the current probes below: keep them equal to M3, R3, M4 and
-* R4 of design/pribal_core.sch when the core is resized. Each load is a count of identical
-* unit PMOS or rppd bars in parallel (a bar split in series counts as one of the summed l).
-* M3: 2 units of sg13_lv_pmos w=16u l=0.13u ng=8 rfmode=1 (XM3[1..2]); R3: one rppd w=2u l=3.75u (XR3)
-.param m3_units=2 m3_w=16u m3_l=0.13u m3_ng=8
-.param r3_bars=1 r3_w=2u r3_l=3.75u
-* M4: 4 units of sg13_lv_pmos w=18u l=0.13u ng=9 rfmode=1 (XM4[1..4]); R4: 3 rppd w=2u l=3u (XR4[1..3])
-.param m4_units=4 m4_w=18u m4_l=0.13u m4_ng=9
-.param r4_bars=3 r4_w=2u r4_l=3u
+* Copy the core's loads for the probes
+* Keep these equal to M3, R3, M4 and R4 of the core schematic, unit for unit.
+.param m3_units=2 m3_w=8u m3_l=0.3u m3_ng=4
+.param r3_bars=2 r3_w=2u r3_l=4.2u
+.param m4_units=7 m4_w=8u m4_l=0.3u m4_ng=4
+.param r4_bars=7 r4_w=2u r4_l=4.2u
 .csparam m3_units={m3_units}
 .csparam r3_bars={r3_bars}
 .csparam m4_units={m4_units}
@@ -23,14 +20,14 @@ vsupply supply 0 pwl(0 0 1u {vdd})
 vsource emf 0 dc 0
 
 * Probe the load thresholds
-* Each probe is one 2 um finger of the 0.13 um loads, held by ideal copies of VDD, VBP and its
+* Each probe is one 2 um finger of the loads' length, held by ideal copies of VDD, VBP and its
 * load's drain, so it sees that load's Vgs and Vds and draws nothing from the circuit.
 eprobe_source probe_s 0 vdd 0 1
 eprobe_gate probe_g 0 xdut.vbp 0 1
 eprobe_drain3 probe_d3 0 xdut.xp 0 1
 eprobe_drain4 probe_d4 0 xdut.xn 0 1
-xprobe3 probe_d3 probe_g probe_s probe_s sg13_lv_pmos w=2u l=0.13u ng=1 mm_ok=0
-xprobe4 probe_d4 probe_g probe_s probe_s sg13_lv_pmos w=2u l=0.13u ng=1 mm_ok=0
+xprobe3 probe_d3 probe_g probe_s probe_s sg13_lv_pmos w=2u l={m3_l} ng=1 mm_ok=0
+xprobe4 probe_d4 probe_g probe_s probe_s sg13_lv_pmos w=2u l={m4_l} ng=1 mm_ok=0
 
 * Probe the load currents
 * One unit of each load and one bar of each rppd, copies of the core's with no mismatch, sit

@@ -1,37 +1,56 @@
 Noise figure above the specification
 ====================================
 
-The specification allows 4.5 dB. The first circuit read 7.1 dB at the band
-edge and 6.7 dB at 900 MHz at typical. The second operating point reads
-5.67 dB at typical and 6.18 dB at slow_hot with the extracted core, and
-5.77 and 6.27 dB on the schematic (``signoff sim signoff/pribal.toml
-noise``, 2026-12-23).
+The specification allows 4.5 dB across 400 MHz to 1.4 GHz at every corner.
+The second circuit read 5.82 dB at typical and 6.21 dB at slow_hot with the
+extracted core, because its triode loads carried three quarters of each
+node's current at a 0.18 V drop and a noise current at XP reaches the output
+exactly as one at IN does. The loads alone took 1.49 of F - 1.
 
-Cause: the triode loads. The noise bench splits F - 1 = 2.7 at typical and
-900 MHz into load_m3 1.04, load_m4 0.45, cs_channel 0.34, sink 0.30 and
-followers 0.26, with every other term under 0.07. A current injected at XP
-reaches the differential output with the same transimpedance as a current
-injected at IN (176 ohm each at 900 MHz, against 3.5 V/V from the source
-EMF, typ, AC runs by hand on the exploration netlist), because gds1 carries
-XP back to IN, where the CS stage amplifies it as signal. The load's noise
-current therefore counts as if it flowed at the input, about twice the
-power that the balanced analysis of the double-feedback paper (Section 4,
-equations (3) to (6)) gives. The gds1 feedback is what sets the input match,
-so it cannot simply be removed.
+Cause on the third circuit: the slow_hot corner at the band edge. With the
+loads rebuilt (rppd carrying about three quarters of each node's current at
+a 0.37 V drop, 0.3 um PMOS), the load terms fell to a third, and the figure
+at typical is now under the limit. At slow_hot and 1.4 GHz the CS device, the
+sink and the followers still add 0.41, 0.42 and 0.39 of F - 1, because gm2
+drops with the hot mobility, the sink has only 0.32 V at IN, and the core
+gain falls about 2.5 dB from 400 MHz to 1.4 GHz.
 
-Attempts, each run by hand on a hand-written copy of the cells with the
-kit's corner models, outside ``signoff``:
+Attempts on the third circuit, each run on hand-edited copies of the cells'
+netlists with the kit's corner models, outside ``signoff`` (scratch decks,
+2026-12-24, schematic with no gain-step cell unless noted). NF is the highest
+value over 400 MHz, 900 MHz and 1.4 GHz.
 
-1. The architecture's operating point with narrow loads (20 um and 50 um,
-   R3 390 ohm, R4 156 ohm, gm1 28.5 mS, DF loop gain 0.18): 5.13 dB at
-   900 MHz at typical, but VBP fell below zero at both slow corners, so
-   those loads cannot carry the branch currents there. The loads were
-   widened to 32 um and 72 um, which costs about 0.4 dB.
-2. gm1 of 34 mS at 1.9 mA (M1 608 um): 5.37 dB. The extra current raised
-   the load conductance as much as gm1.
-3. Followers of 200 um, 0.17 V of sink degeneration, M1 at 0.18 um and
-   0.25 um, and M2 at 24 units: each moved the figure by 0.1 dB or less.
+.. list-table::
+   :header-rows: 1
 
-The row stays on ``signoff/pending`` with its value. The remaining levers
-are a quieter load conductance (a larger rppd share, which lowers the DF
-gain) and a lower gds1 with the match set another way.
+   * - Attempt
+     - typ (dB)
+     - slow_hot (dB)
+     - Largest terms at slow_hot, 1.4 GHz
+   * - 1. Loads rebuilt: R3 2 and R4 5 bars of 2u x 4.2u, M3 2 and M4 5
+       units of 8u/0.3u, REF at 0.75 of the overdrive, M1 8 units,
+       M2 16 units
+     - 4.38
+     - 5.01
+     - M2 0.60, followers 0.49, loads 0.63, sink 0.34
+   * - 2. M1 down to 5 units (less capacitance on XP and IN), M2 at 20
+       units with its current (5.4 mA), R4 and M4 at 7 for balance
+     - 4.08
+     - 4.70
+     - M2 0.45, followers 0.43, loads 0.63, sink 0.34
+   * - 3. M1 at 4 units, the sink at 0.5 um with 6 units, a denser CG
+       replica so IN sits 15 mV higher
+     - 4.19
+     - 4.66
+     - M2 0.41, sink 0.42, followers 0.39, loads 0.61
+
+Six follower units at 1.3 mA each read 4.59 dB at slow_hot but drew
+12.95 mW at typical, over the power row. A 0.2 um load length raised the
+gain but added 0.07 to M3's term. On the extracted core with the
+second circuit's gain-step cell, ``signoff sim signoff/pribal.toml noise``
+read 4.39 dB at typ, 4.97 dB at slow_hot, 3.83 dB at slow_cold and 3.99 dB
+at fast_cold (2026-12-24).
+
+The row stays on ``signoff/pending`` with its value at slow_hot. The levers
+left are more CS current (power), a sink with more headroom (M1's body on IN
+in an isolated well, which lowers VGCG) and quieter followers (power).
