@@ -80,10 +80,10 @@ N -640 -480 -340 -480 {lab=GR}
 N -340 -480 -340 -400 {lab=GR}
 N -340 -400 -280 -400 {lab=GR}
 C {lab_wire.sym} -640 -570 0 0 {name=l4 lab=GR}
-C {sg13g2_pr/sg13_lv_nmos.sym} -660 -400 0 0 {name=M1R l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} -660 -400 0 0 {name=M1R l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} -640 -400 0 1 {name=l5 lab=VSS}
-T {M1R 8u/0.13u
-2 fingers of 4 um
+T {M1R 6u/0.13u
+2 fingers of 3 um
 M1 over 32, a little denser
 than M1 so IN sits near 0.37 V} -720 -440 0 1 0.3 0.3 {}
 N -640 -370 -640 -330 {lab=INR}
@@ -131,10 +131,11 @@ N 160 -190 160 120 {lab=VSS}
 T {MF 1.6u/2u diode
 follower sinks over 25} 280 -260 0 0 0.3 0.3 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -640 0 0 {name=P3 l=1u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -640 0 0 {name=P3 l=1u w=15u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 440 -640 0 0 {name=l13 lab=PD}
-T {P3 20u/1u, 100 uA to
-the core sink diode} 500 -660 0 0 0.3 0.3 {}
+T {P3 15u/1u, 75 uA to
+the core sink diode,
+I1 1.35 mA} 500 -660 0 0 0.3 0.3 {}
 N 480 -610 480 -560 {lab=ISINK}
 N 480 -560 1240 -560 {lab=ISINK}
 
@@ -148,7 +149,7 @@ C {sg13g2_pr/cap_cmim.sym} 1000 -430 0 0 {name=CFG model=cap_cmim w=50u l=50u m=
 C {lab_pin.sym} 1000 -400 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 760 -320 0 0 {name=l16 lab=BR}
 N 760 -320 800 -320 {lab=BR}
-C {sg13g2_pr/rppd.sym} 830 -320 3 1 {name=RFB w=0.5u l=8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 830 -320 3 1 {name=RFB w=0.5u l=5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 860 -320 1000 -320 {lab=VBCS}
 N 1000 -320 1240 -320 {lab=VBCS}
 C {sg13g2_pr/cap_cmim.sym} 1000 -290 0 0 {name=CFB model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
@@ -162,7 +163,7 @@ C {sg13g2_pr/cap_cmim.sym} 1000 -150 0 0 {name=CFF model=cap_cmim w=50u l=50u m=
 C {lab_pin.sym} 1000 -120 0 0 {name=l19 lab=VSS}
 T {RFG, RFF 52 kohm, CFG, CFB,
 CFF 3.75 pF: 0.8 MHz corner
-RFB only 4.2 kohm, because CIN
+RFB only 2.6 kohm, because CIN
 couples the rise of IN into
 VBCS and the CS current must
 arrive with the CG current} 760 -80 0 0 0.3 0.3 {}

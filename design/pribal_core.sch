@@ -31,22 +31,23 @@ N 560 -1000 560 -850 {lab=VDD}
 N 560 -850 560 -820 {lab=VDD}
 N 700 -1000 700 -850 {lab=VDD}
 C {lab_pin.sym} 560 -1000 0 0 {name=l1 lab=VDD}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} -540 -820 0 1 {name=M3[1:2] l=0.3u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1 lvs_model=rfpmos hide_texts=true}
-C {sg13g2_pr/rppd.sym} -700 -820 2 1 {name=R3[1:2] w=2u l=4.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {M3[1:2] XP load, 2 units of 8u/0.3u
-4 fingers of 2 um, about a quarter of I1
-0.3 um: quieter per siemens than 0.13 um
-Rg 1.9 ohm est., 11 ohm simulated:
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} -540 -820 0 1 {name=M3[1:2] l=0.3u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1 lvs_model=rfpmos hide_texts=true}
+C {sg13g2_pr/rppd.sym} -700 -820 2 1 {name=R3[1:2] w=2u l=5.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {M3[1:2] XP load, 2 units of 5u/0.3u
+2 fingers of 2.5 um, a quarter of I1
+0.3 um: quieter per siemens than 0.13 um,
+and a small gate on XN
+Rg 2.4 ohm est., 11 ohm simulated:
 22 ohm per unit
-R3 2 bars of 2u x 4.2u, 275 ohm,
+R3 2 bars of 2u x 5.6u, 360 ohm,
 carries three quarters of I1} -740 -900 0 1 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 540 -820 0 0 {name=M4[1:7] l=0.3u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1 lvs_model=rfpmos hide_texts=true}
-C {sg13g2_pr/rppd.sym} 700 -820 2 1 {name=R4[1:7] w=2u l=4.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {M4[1:7] XN load, 7 units of M3's cell
-3.5 x M3, balances XN against XP
-Rg 0.6 ohm est., 3.1 ohm simulated:
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 540 -820 0 0 {name=M4[1:9] l=0.3u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1 lvs_model=rfpmos hide_texts=true}
+C {sg13g2_pr/rppd.sym} 700 -820 2 1 {name=R4[1:9] w=2u l=5.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {M4[1:9] XN load, 9 units of M3's cell
+4.5 x M3, balances XN against XP
+Rg 0.5 ohm est., 2.4 ohm simulated:
 22 ohm per unit
-R4 7 bars of R3's bar, 79 ohm} 800 -900 0 0 0.3 0.3 {}
+R4 9 bars of R3's bar, 80 ohm} 800 -900 0 0 0.3 0.3 {}
 
 N -520 -820 -420 -820 {lab=G3}
 N -420 -820 -330 -820 {lab=G3}
@@ -92,13 +93,14 @@ N 1120 -660 1240 -660 {lab=XN}
 C {lab_wire.sym} 420 -620 0 0 {name=l6 lab=XN}
 
 T {Common-gate stage} -1100 -560 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} -540 -400 0 1 {name=M1[1:4] l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos hide_texts=true}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} -540 -400 0 1 {name=M1[1:3] l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos hide_texts=true}
 C {lab_pin.sym} -560 -400 0 0 {name=l7 lab=VSS}
-T {M1[1:4] CG, 4 units of 64u/0.13u
+T {M1[1:3] CG, 3 units of 64u/0.13u
 16 fingers of 4 um, drains inside
-1.7 mA, gm1 24.5 mS at gm/Id 14
+1.33 mA, gm1 19 mS at gm/Id 14, with
+the gds1 feedback Re(Zin) is 50 to 60 ohm
 sized down for the XP and IN capacitance
-Rg 1.1 ohm est., 10 ohm simulated:
+Rg 1.5 ohm est., 13 ohm simulated:
 40 ohm per unit} -620 -500 0 1 0.3 0.3 {}
 N -520 -400 0 -400 {lab=VGCG}
 N 0 -400 520 -400 {lab=VGCG}
@@ -137,7 +139,7 @@ C {sg13g2_pr/rppd.sym} -980 90 0 0 {name=R5 w=2u l=7.2u model=rppd body=VSS spic
 N -980 120 -980 300 {lab=VSS}
 T {M5 12u/0.5u diode, 3 fingers
 R5 0.94 kohm, 18 x R6
-1:18 from the 100 uA ISINK} -1200 150 0 0 0.3 0.3 {}
+1:18 from the 75 uA ISINK} -1200 150 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -870 -60 3 1 {name=RG6 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N -840 -60 -740 -60 {lab=G6}
 N -740 -60 -640 -60 {lab=G6}
@@ -162,7 +164,7 @@ C {sg13g2_pr/sg13_lv_rf_nmos.sym} 540 0 0 0 {name=M2[1:20] l=0.13u w=32u ng=8 m=
 N 560 0 560 30 {lab=VSS}
 T {M2[1:20] CS, 20 x 32u/0.13u
 8 fingers of 4 um
-5.4 mA, gm2 75 mS, n about 3
+5.4 mA, gm2 75 mS, n about 4
 for its channel noise
 Rg 0.45 ohm est., 2 ohm simulated:
 40 ohm per unit} 620 -80 0 0 0.3 0.3 {}
