@@ -2,10 +2,10 @@
 
 * Copy the core's loads for the probes
 * Keep these equal to M3, R3, M4 and R4 of the core schematic, unit for unit.
-.param m3_units=2 m3_w=8u m3_l=0.3u m3_ng=4
-.param r3_bars=2 r3_w=2u r3_l=4.2u
-.param m4_units=7 m4_w=8u m4_l=0.3u m4_ng=4
-.param r4_bars=7 r4_w=2u r4_l=4.2u
+.param m3_units=2 m3_w=5u m3_l=0.3u m3_ng=2
+.param r3_bars=2 r3_w=2u r3_l=5.6u
+.param m4_units=9 m4_w=5u m4_l=0.3u m4_ng=2
+.param r4_bars=9 r4_w=2u r4_l=5.6u
 .csparam m3_units={m3_units}
 .csparam r3_bars={r3_bars}
 .csparam m4_units={m4_units}
