@@ -150,8 +150,8 @@ set cs [device sg13_lv_nmos w 4 l 0.13 nf 8 guard 0 conn_gates 1 viagate 0 viasr
 set cg [device sg13_lv_nmos w 4 l 0.13 nf 16 guard 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0]
 set sink [device sg13_lv_nmos w 4 l 0.5 nf 9 guard 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0]
 set reference [device sg13_lv_nmos w 4 l 0.5 nf 3 guard 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0]
-set load [device sg13_lv_pmos w 2 l 0.3 nf 4 guard 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0]
-set load_bar [resistor 2 4.2]
+set load [device sg13_lv_pmos w 2.5 l 0.3 nf 2 guard 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0]
+set load_bar [resistor 2 5.6]
 set r6_bar [resistor 2 2.4]
 set r5_bar [resistor 2 7.2]
 set feedback_bar [resistor $rf_w 16]
@@ -164,22 +164,22 @@ set mim_cxn [device cap_cmim w $cxn_w l $cxn_l]
 
 # Interleave the CG and CS units, the CG ones two slots wide, with CS dummies at the ends
 puts "pribal_core: drawing rows"
-set x -75.0
+set x -70.0
 set straps {}
-foreach kind {D M2 M2 M2 M1 M2 M2 M2 M2 M2 M1 M2 M2 M2 M2 M1 M2 M2 M2 M2 M2 M1 M2 M2 M2 D} {
+foreach kind {D M2 M2 M2 M2 M2 M1 M2 M2 M2 M2 M2 M1 M2 M2 M2 M2 M2 M1 M2 M2 M2 M2 M2 D} {
     set slots [expr {$kind eq "M1" ? 2 : 1}]
     set xu [expr {$x + 2.5 * $slots}]
     switch $kind {
-        D  { dummy $cs $xu 0 8 0.51 2.0 [expr {$xu < 0 ? -75.6 : 75.6}] }
+        D  { dummy $cs $xu 0 8 0.51 2.0 [expr {$xu < 0 ? -70.6 : 70.6}] }
         M1 { mos $cg $xu 0 16 0.51 2.0 1 {-2.04 2.04} 5.1 -5.1 0 8.3 }
         M2 { mos $cs $xu 0 8 0.51 2.0 -1 {0} 6.7 -3.5 1.0 -6.7 }
     }
     set x [expr {$x + 5.0 * $slots}]
     lappend straps $x
 }
-ring ptap -75.6 -3.5 75.6 3.5 [lrange $straps 0 end-1]
-hwire m2 2.3 -54.3 54.3
-hwire m2 -2.3 -69.8 69.8
+ring ptap -70.6 -3.5 70.6 3.5 [lrange $straps 0 end-1]
+hwire m2 2.3 -39.3 39.3
+hwire m2 -2.3 -64.8 64.8
 
 # Draw the cascode units above
 set x -30.0
@@ -196,23 +196,25 @@ foreach kind {D M7 M7 M7 M7 M7 M7 M7 M7 M7 M7 D} {
 ring ptap -30.7 9.9 30.7 16.9 [lrange $straps 0 end-1]
 hwire m2 11.1 -24.8 24.8
 
-# Draw the triode loads, M3 and M4 from one unit, M3 on the top gate line
-set x -20.35
+# Draw the triode loads, M3 and M4 from one unit, M3 on the top gate line. Each unit drops
+# 0.6 um outwards, clear of the ring straps and of the feedback bar drops over the centre.
+set x -15.6
 set straps {}
-foreach kind {D M4 M4 M3 M4 M4 M4 M3 M4 M4 D} {
-    set xu [expr {$x + 1.85}]
+foreach kind {D M4 M4 M3 M4 M4 M4 M4 M4 M3 M4 M4 D} {
+    set xu [expr {$x + 1.2}]
+    set drops [expr {$xu < -0.1 ? -0.6 : $xu > 0.1 ? 0.6 : "-0.6 0.6"}]
     switch $kind {
-        D  { dummy $load $xu 31.0 4 0.68 1.0 [expr {$xu < 0 ? -20.9 : 20.9}] }
-        M3 { mos $load $xu 31.0 4 0.68 1.0 1 {-1.0 1.0} 35.1 28.5 }
-        M4 { mos $load $xu 31.0 4 0.68 1.0 -1 {-1.0 1.0} 39.9 28.5 }
+        D  { dummy $load $xu 31.0 2 0.68 1.25 [expr {$xu < 0 ? -16.15 : 16.15}] }
+        M3 { mos $load $xu 31.0 2 0.68 1.25 1 $drops 35.1 28.5 }
+        M4 { mos $load $xu 31.0 2 0.68 1.25 -1 $drops 39.9 28.5 }
     }
-    set x [expr {$x + 3.7}]
+    set x [expr {$x + 2.4}]
     lappend straps $x
 }
-ring ntap -20.9 28.5 20.9 33.5 [lrange $straps 0 end-1]
+ring ntap -16.15 28.5 16.15 33.5 [lrange $straps 0 end-1]
 
 # Cross the gate lines out of the load ring and up to their buses
-foreach {line x bus} {29.7 21.7 36.7  32.3 22.5 38.3} {
+foreach {line x bus} {29.45 16.95 36.7  32.55 17.75 38.3} {
     hwire m2 $line [expr {-$x - 0.2}] [expr {$x + 0.2}]
     foreach side {-1 1} { drop [expr {$side * $x}] $line $bus }
 }
@@ -243,10 +245,11 @@ foreach {name x} {R6 -11.1 R6 -7.4 R6 -3.7 R5 0 R6 3.7 R6 7.4 R6 11.1} {
     drop $x [expr {$yb - $half}] -102.5
 }
 
-# Stand the load bars between the output buses and VDD, R3 split across both ends
-foreach {name x} {R3 -14.8 R4 -11.1 R4 -7.4 R4 -3.7 R4 0 R4 3.7 R4 7.4 R4 11.1 R3 14.8} {
-    cell_at $load_bar $x 24.04
-    drop $x 21.7 [expr {$name eq "R3" ? 20.1 : 18.5}]
+# Stand the load bars between the output buses and VDD, R3 split across both ends. The
+# lower drops move 0.3 um outwards, which puts those at 7.2 um on the cascode drain vias.
+foreach {name x} {R3 -18.0 R4 -14.4 R4 -10.8 R4 -7.2 R4 -3.6 R4 0 R4 3.6 R4 7.2 R4 10.8 R4 14.4 R3 18.0} {
+    cell_at $load_bar $x 23.34
+    drop [expr {$x < 0 ? $x - 0.3 : $x > 0 ? $x + 0.3 : 0}] 20.3 [expr {$name eq "R3" ? 20.1 : 18.5}]
     drop $x 26.38 28.5
 }
 
@@ -347,19 +350,18 @@ foreach {net y x1 x2 width} {
     IN     -79.9 -27.5  27.5 0.8
     ISINK  -78.3 -71.3   0.5 0.8
     XCM    -76.7 -79.3  79.3 0.8
-    G2      -6.7 -71.3  69.8 0.8
+    G2      -6.7 -71.3  62.0 0.8
     IN      -5.1 -52.5  52.5 0.8
     VSS     -3.5 -77.5  77.5 1.0
     VSS      3.5 -77.5  77.5 1.0
-    XP       5.1 -52.5  52.5 0.8
-    Y        6.7 -70.0  70.0 0.8
-    VGCG     8.3 -54.3  54.3 0.8
+    XP       5.1 -37.5  37.5 0.8
+    Y        6.7 -63.0  63.0 0.8
+    VGCG     8.3 -36.0  36.0 0.8
     VSS      9.9 -77.5  77.5 1.0
     VSS     16.9 -77.5  77.5 1.0
     XN      18.5 -24.3  79.3 0.8
     XP      20.1 -79.3  32.1 0.8
-    VDD     28.5 -21.4  21.4 1.0
-    VDD     33.5 -21.4  21.4 1.0
+    VDD     28.5 -18.4  18.4 1.0
     XP      35.1 -32.1  32.1 0.8
     G4      36.7 -22.8  22.8 0.8
     G3      38.3 -22.8  22.8 0.8
