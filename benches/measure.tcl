@@ -1006,7 +1006,9 @@ proc measure::compression {dir args} {
     set commons [lmap level $levels {lindex $level 2}]
     set reference [lindex $gains 0]
 
-    # Find the first 1 dB fall
+    # Find the first 1 dB fall, between two levels
+    # P1dB is read only between levels, so a sweep that ends before the gain has fallen
+    # 1 dB gives no figure: a bound past the last level would read as the real point.
     set target [expr {$reference - 1.0}]
     set p1db {}
     for {set i 1} {$i < [llength $powers]} {incr i} {
@@ -1019,8 +1021,9 @@ proc measure::compression {dir args} {
         }
     }
     if {$p1db eq ""} {
-        set p1db [lindex $powers end]
-        note "gain never fell 1 dB up to [format %g $p1db] dBm: p1db_dbm is a lower bound"
+        error [format "%s: the gain never falls 1 dB under its %.2f dBm value; it is %.2f dB down at the last level, %.2f dBm, so the sweep must reach higher levels" \
+            [file join $dir compression.idx] [lindex $powers 0] \
+            [expr {$reference - [lindex $gains end]}] [lindex $powers end]]
     }
 
     # Find the largest rise

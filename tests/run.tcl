@@ -737,13 +737,6 @@ proc s11_real {deck} {
     lindex $reflections 0 0
 }
 
-# Count the lower-bound notes of a compression run
-proc lower_bound_notes {dir} {
-    set measure::notes {}
-    measure::compression $dir
-    llength [lsearch -all $measure::notes "*lower bound*"]
-}
-
 file mkdir $build_dir
 puts "measurement tests, runs in $build_dir"
 
@@ -989,21 +982,40 @@ near comp_cubic.xcm_shift_mv 0.005 {1e6*([watts -25.0] - [watts -40.0])} {figure
 near comp_expand.expansion_max_db 0.002 {[quintic_expansion [index_powers comp_expand]]} {figure compression comp_expand expansion_max_db}
 near comp_expand.p1db_dbm 0.01 {[quintic_p1db [index_powers comp_expand]]} {figure compression comp_expand p1db_dbm}
 near comp_expand.xcm_shift_mv 0.005 {-1e6*([watts -24.7] - [watts -40.0])} {figure compression comp_expand xcm_shift_mv}
-near comp_cubic_low.p1db_dbm 2e-3 -21.0 {
+# The same sweep cut before its gain falls 1 dB gives no figure, however close it came;
+# cut at the first level past P1dB, it reads the same point as the whole sweep.
+fails_with comp_cubic_low.never_compressed "*never falls 1 dB*last level, -21.00 dBm*" {
     set dir [variant comp_cubic_low comp_cubic]
     write_index $dir [lmap entry [index_entries $dir] {
         if {[lindex $entry 0] > -20.0} continue
         set entry
     }]
+    measure::compression $dir
+}
+near comp_cubic_cut.p1db_dbm 0.02 {[cubic_p1db 10.0 400.0 -40.0]} {
+    set dir [variant comp_cubic_cut comp_cubic]
+    set entries [index_entries $dir]
+    set p1db [cubic_p1db 10.0 400.0 -40.0]
+    set cut {}
+    foreach entry $entries {
+        lappend cut $entry
+        if {[lindex $entry 0] > $p1db} break
+    }
+    if {[lindex $cut end 0] <= $p1db} {
+        error "comp_cubic has no level past P1dB"
+    }
+    write_index $dir $cut
     dict get [measure::compression $dir] p1db_dbm
 }
-near comp_cubic_low.lower_bound_note 0 1 {lower_bound_notes [file join $build_dir comp_cubic_low]}
 below comp_cubic.power_from_emf 2e-3 {power_error comp_cubic}
 below comp_expand.power_from_emf 2e-3 {power_error comp_expand}
 
 # Settling between the last two windows of a level
-near comp_settling.expansion_max_db 1e-4 0.0 {figure compression comp_settling expansion_max_db}
-near comp_settling.settle_0_045 1e-4 0.0 {figure compression comp_settling expansion_max_db -settle 0.045}
+# The amplifier is linear, so the sweep is read level by level, and the later window counts
+near comp_settling.levels 0 3 {llength [measure::compression_sweep [simulate comp_settling] 900e6 50.0 0.05]}
+near comp_settling.settle_0_045 0 3 {llength [measure::compression_sweep [simulate comp_settling] 900e6 50.0 0.045]}
+near comp_settling.later_window 1e-4 {[db20 5.0] + 0.04} {lindex [measure::compression_sweep [simulate comp_settling] 900e6 50.0 0.05] 0 1}
+fails_with comp_settling.never_compressed "*never falls 1 dB*0.00 dB down at the last level, -25.00 dBm*" {figures compression comp_settling}
 fails_with comp_settling.settle_0_035 "*not settled*" {figures compression comp_settling -settle 0.035}
 fails_with comp_rising.not_settled "*not settled*" {figures compression comp_rising}
 fails_with comp_falling.not_settled "*not settled*" {figures compression comp_falling}
@@ -1205,6 +1217,7 @@ cli_fails compression.one_power {compression -dir [set dir [variant comp_one com
 cli_fails compression.no_minus_25 {compression -dir [set dir [variant comp_no_25 comp_cubic]; write_index $dir [lsearch -all -inline -not -index 0 [index_entries $dir] -25]; set dir]}
 cli_fails compression.missing_vector {compression -dir [set dir [variant comp_missing_vector comp_cubic]; drop_vector $dir/power7 xcm; set dir]}
 cli_fails compression.garbled_number {compression -dir [set dir [variant comp_garbled comp_cubic]; garble $dir/power12; set dir]}
+cli_fails compression.never_compressed {compression -dir [set dir [variant comp_cubic_below comp_cubic]; write_index $dir [lmap entry [index_entries $dir] {expr {[lindex $entry 0] > -20.0 ? [continue] : $entry}}]; set dir]}
 cli_fails compression.three_periods {compression -dir [set dir [variant comp_three_periods comp_cubic]; keep_rows $dir/power0 {$x <= 3.9e-9}; set dir]}
 
 # Bad loop data
