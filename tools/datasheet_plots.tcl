@@ -93,7 +93,7 @@ foreach bench {ac_low compression_low} kind {ac power} {
         if {$kind eq "ac"} {
             write_columns [file join $work ${bench}_$corner.dat] "GHz gain_db s11_db" [ac_curves $dir]
         } else {
-            write_columns [file join $work ${bench}_$corner.dat] "dBm gain_db change_db" [power_curve $dir 0.2]
+            write_columns [file join $work ${bench}_$corner.dat] "dBm gain_db change_db" [power_curve $dir 0.05]
         }
     }
 }
