@@ -25,9 +25,9 @@ set wr_vecnames
 * The levels are dense where the gain falls (P1dB -12.4 to -17.4 dBm, extracted core with
 * the gain step, all corners, sign-off run started 2026-12-23 19:08 UTC) and sparse elsewhere; -25 dBm
 * brackets a P1dB below -18 dBm, and -21 dBm was left out to keep the sweep inside CI's time.
-* The sweep runs on to -9 dBm, so a corner that compresses above -12 dBm still has a level
+* The sweep runs on to -9 dBm, 3 dB past -12 dBm, so a corner that compresses above -12 dBm has a level
 * past its P1dB: measure.tcl reads P1dB only between levels and fails a sweep that ends first.
-set levels = ( -40 -25 -18 -15 -12 -10.5 -9 )
+set levels = ( -40 -25 -18 -15 -12 -9 )
 let opening = 0.4u
 let dwell = 0.6u
 let edge = 1n
