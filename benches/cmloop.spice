@@ -6,7 +6,7 @@
 xcore vdd 0 in xp xn xcm vgcg vbcs vbp isink g4 c4 pribal_core
 xbias vdd 0 ibias xcm vgcg vbcs vbpa isink vbf vbp sw pribal_bias
 xfollower vdd 0 xp xn outp outn vbf pribal_follower
-xgain vdd 0 gainlow xp xn sw pribal_gain_step
+xgain vdd 0 gainlow vbp xp xn sw pribal_gain_step
 
 * common-mode break between the amplifier output VBPA and the load gate bias VBP
 vinject joint vbpa dc 0 ac 1

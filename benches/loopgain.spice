@@ -7,7 +7,7 @@
 xcore vdd 0 in xp xn xcm vgcg vbcs vbp isink g4 c4 pribal_core
 xbias vdd 0 ibias xcm vgcg vbcs vbp isink vbf vbp sw pribal_bias
 xfollower vdd 0 xp xn outp outn vbf pribal_follower
-xgain vdd 0 gainlow xp xn sw pribal_gain_step
+xgain vdd 0 gainlow vbp xp xn sw pribal_gain_step
 vinject joint c4 dc 0 ac 1
 vsense joint g4 dc 0
 iinject 0 joint dc 0 ac 0

@@ -7,5 +7,5 @@
 xcore VDD VSS IN XP XN XCM VGCG VBCS VBP ISINK G4 G4 pribal_core
 xbias VDD VSS IBIAS XCM VGCG VBCS VBP ISINK VBF VBP SW pribal_bias
 xfollower VDD VSS XP XN OUTP OUTN VBF pribal_follower
-xgain VDD VSS GAINLOW XP XN SW pribal_gain_step
+xgain VDD VSS GAINLOW VBP XP XN SW pribal_gain_step
 .ends pribal
