@@ -85,11 +85,11 @@ N 560 -660 640 -660 {lab=XN}
 N 640 -660 700 -660 {lab=XN}
 N 700 -660 1120 -660 {lab=XN}
 N 640 -660 640 -630 {lab=XN}
-C {sg13g2_pr/cap_cmim.sym} 640 -600 0 0 {name=CXN model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 -600 0 0 {name=CXN model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 640 -570 0 0 {name=l_cxn lab=VSS}
-T {CXN 0.47 pF, slows XN
-towards XP's pole, which
-the gain-step branches load} 670 -640 0 0 0.25 0.25 {}
+T {CXN 0.29 pF, slows XN
+towards XP's pole; more
+costs gain at slow_hot} 670 -640 0 0 0.25 0.25 {}
 N 1120 -660 1240 -660 {lab=XN}
 C {lab_wire.sym} 420 -620 0 0 {name=l6 lab=XN}
 

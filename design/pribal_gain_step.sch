@@ -113,7 +113,7 @@ N 660 -360 660 -300 {lab=GB}
 N 660 -300 680 -300 {lab=GB}
 N 960 -360 960 -300 {lab=GB}
 N 960 -300 980 -300 {lab=GB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=MBP[1:3] l=0.13u w=40u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=MBP[1:3] l=0.13u w=34u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 N 720 -600 720 -330 {lab=VDD}
 N 720 -330 720 -300 {lab=VDD}
 N 720 -270 720 -230 {lab=BP}
@@ -124,22 +124,23 @@ N 720 -100 820 -100 {lab=XP}
 N 820 -100 1240 -100 {lab=XP}
 C {sg13g2_pr/cap_cpara.sym} 820 -70 0 0 {name=CPP model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 820 -40 0 0 {name=l19 lab=VSS}
-T {MBP[1:3] 3 units of 40u/0.13u,
-16 fingers of 2.5 um
+T {MBP[1:3] 3 units of 34u/0.13u,
+17 fingers of 2 um, step 10.5 to 13.5 dB
 RBP[1:3] 4u x 0.5u, 50 ohm
-three units, not two: XN's
-CS gm is under n times XP's} 740 -520 0 0 0.3 0.3 {}
+three units against XN's nine: in low gain
+the gds1 feedback is small, so the branches
+follow gm2 over gm1 rather than the loads} 740 -520 0 0 0.3 0.3 {}
 T {XN branches} 940 -560 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MBN[1:7] l=0.13u w=40u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MBN[1:9] l=0.13u w=34u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 N 1020 -600 1020 -330 {lab=VDD}
 N 1020 -330 1020 -300 {lab=VDD}
 N 1020 -270 1020 -230 {lab=BN}
 C {lab_wire.sym} 1020 -250 0 0 {name=l20 lab=BN}
-C {sg13g2_pr/rppd.sym} 1020 -200 0 0 {name=RBN[1:7] w=4u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1020 -200 0 0 {name=RBN[1:9] w=4u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1020 -170 1020 -20 {lab=XN}
 N 1020 -20 1100 -20 {lab=XN}
 N 1100 -20 1240 -20 {lab=XN}
 C {sg13g2_pr/cap_cpara.sym} 1100 10 0 0 {name=CPN model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1100 40 0 0 {name=l21 lab=VSS}
-T {MBN[1:7], RBN[1:7] seven units} 1040 -150 0 0 0.3 0.3 {}
+T {MBN[1:9], RBN[1:9] nine units} 1040 -150 0 0 0.3 0.3 {}
 T {10 fF wire load on XP and XN} 820 80 0 0 0.3 0.3 {}
