@@ -6,10 +6,10 @@ xdut vdd 0 in ibias outp outn 0 pribal
 vsupply supply 0 {vdd}
 vsource emf 0 dc 0 ac 1
 
-* With the default gmin the operating point of one mismatch sample (fast_cold, seed 12)
-* went to NaN through gmin and source stepping. A smaller gmin solves it, and the other
-* 123 runs of the four corners gave the same figures within 1e-5 (2026-12-23).
-.options gmin=1e-14
+* The operating point is hard to find. With the gain step's sequencer the typical run failed
+* at gmin=1e-14 and one loopgain sample (fast_cold, seed 30) at the default gmin, while both
+* solved at gmin=1e-13 (2026-12-24).
+.options gmin=1e-13
 
 .control
 set wr_singlescale

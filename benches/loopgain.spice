@@ -16,6 +16,9 @@ vsupply supply 0 {vdd}
 vgain gainlow 0 0
 vsource emf 0 dc 0
 
+* gmin as in the ac bench, whose note gives the reason
+.options gmin=1e-13
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -7,7 +7,8 @@ extracted core, because its triode loads carried three quarters of each
 node's current at a 0.18 V drop and a noise current at XP reaches the output
 exactly as one at IN does. The loads alone took 1.49 of F - 1.
 
-Cause on the third circuit: the slow_hot corner at the band edge. With the
+Cause of the remaining miss on the first cuts of the third circuit: the
+slow_hot corner at the band edge. With the
 loads rebuilt (rppd carrying about three quarters of each node's current at
 a 0.37 V drop, 0.3 um PMOS), the load terms fell to a third, and the figure
 at typical is now under the limit. At slow_hot and 1.4 GHz the CS device, the
@@ -46,11 +47,14 @@ value over 400 MHz, 900 MHz and 1.4 GHz.
 
 Six follower units at 1.3 mA each read 4.59 dB at slow_hot but drew
 12.95 mW at typical, over the power row. A 0.2 um load length raised the
-gain but added 0.07 to M3's term. On the extracted core with the
-second circuit's gain-step cell, ``signoff sim signoff/pribal.toml noise``
-read 4.39 dB at typ, 4.97 dB at slow_hot, 3.83 dB at slow_cold and 3.99 dB
-at fast_cold (2026-12-24).
+gain but added 0.07 to M3's term.
 
-The row stays on ``signoff/pending`` with its value at slow_hot. The levers
-left are more CS current (power), a sink with more headroom (M1's body on IN
-in an isolated well, which lowers VGCG) and quieter followers (power).
+Fix: a fourth pass took the CG current down to 1.33 mA (the load and sink
+terms scale with it at a given drop), the load PMOS to 5 um units (a
+smaller share of current in the noisier device and less gate on XP),
+R4 and M4 to 4.5 times R3 and M3, and M1 to three units. With the
+loop-driven gain-step cell and the extracted core, ``signoff run
+signoff/pribal.toml`` (started 2026-12-24 03:12 UTC) reads 3.94 dB at typ,
+4.45 dB at slow_hot, 3.39 dB at slow_cold and 3.57 dB at fast_cold, so the
+row is met with 0.05 dB to spare at slow_hot. The stretch row of 3.5 dB at
+typ is still missed.

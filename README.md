@@ -7,23 +7,27 @@ differentially, over 400 MHz to 1.4 GHz (the 450 and 900 MHz ISM bands and the
 600 MHz and 1.4 GHz WMTS bands).
 
 A common-gate stage matches the antenna and a cascoded common-source stage
-with about twice its transconductance inverts the same input, so the outputs
-are balanced and the CG device's channel noise cancels in the difference. Each
-output is loaded by a triode PMOS, with an rppd bar beside it, whose gate is
-driven from the opposite output through a high-pass RC network. This double
-feedback cancels part of the load conductance and raises the gain without more
-headroom. A slow common-mode loop holds the loads' mean drop at 0.35 of their
-overdrive, through a reference that tracks the overdrive over process, supply
-and temperature, and source followers in isolated p-wells drive the mixer. A
-start-up path holds the loads fully on until the bias has arrived.
+with about four times its transconductance inverts the same input, so the
+outputs are balanced and the CG device's channel noise cancels in the
+difference. Each output is loaded by rppd bars that carry about three
+quarters of its DC current, beside a small triode PMOS whose gate is driven
+from the opposite output through a high-pass RC network. This double
+feedback cancels part of the load conductance and raises the gain without
+more headroom. A slow common-mode loop holds the loads' mean drop at 0.75 of
+their overdrive, about 0.37 V, through a reference that tracks the overdrive
+over process, supply and temperature, and source followers in isolated
+p-wells drive the mixer. A start-up path holds the loads fully on until the
+bias has arrived.
 
-A switched gain step lowers the gain by 10.6 to 11.9 dB (extracted, the run of
-the results table) for strong nearby
-transmitters. PMOS switches in series with rppd turn on beside each load, and
-the common-mode reference drops with them through a matched RC. The
-synthesisable block `pribal_gain_control` synchronises the AGC's request and
-allows one change in each dwell of 4096 clock cycles. `doc/datasheet.rst` is
-the user guide.
+A switched gain step lowers the gain by 10 to 14 dB for strong nearby
+transmitters. In low gain, PMOS branches in series with rppd join each
+output with their gates on the common-mode amplifier's output, so the loop
+itself sets the branch current, while the common-mode reference drops
+through an RC. A sequencer of the kit's standard cells joins the branch
+gates to the loop before the reference drops and releases them after it
+returns. The synthesisable block `pribal_gain_control` synchronises the
+AGC's request and allows one change in each dwell of 4096 clock cycles.
+`doc/datasheet.rst` is the user guide.
 
 ```
                           VDD
@@ -45,8 +49,8 @@ the user guide.
                                                             | SW, reference switch
            +---------------------+   GAINLOW   +------------+-----+
  CLK ----->| pribal_gain_control |------------>| pribal_gain_step |--> XP, XN
- RST_N --->| synchroniser, dwell |             | switched branches|
- REQUEST ->| (SystemVerilog)     |             | 10:7 beside loads|
+ RST_N --->| synchroniser, dwell |             | branches on VBP, |
+ REQUEST ->| (SystemVerilog)     |             | 3:9 beside loads |
            +---------------------+             +------------------+
 ```
 
