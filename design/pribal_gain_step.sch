@@ -29,8 +29,8 @@ C {lab_wire.sym} -1020 200 0 0 {name=l2 lab=GLN}
 C {sg13g2_pr/rhigh.sym} -960 200 3 1 {name=RD w=0.5u l=368u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N -930 200 -860 200 {lab=DR}
 C {lab_wire.sym} -900 200 0 0 {name=l3 lab=DR}
-C {sg13g2_pr/cap_cmim.sym} -860 230 0 0 {name=CD model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
-C {lab_pin.sym} -860 260 0 0 {name=l4 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -860 170 0 0 {name=CD model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
+C {lab_pin.sym} -860 140 0 0 {name=l4 lab=VDD}
 N -860 200 -800 200 {lab=DR}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -760 200 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_ }
 N -720 200 -660 200 {lab=D}
@@ -52,7 +52,9 @@ N -160 340 -160 360 {lab=SW}
 C {lab_wire.sym} -300 340 0 0 {name=l8 lab=SW}
 T {RD rhigh 0.5u x 368u, 1.1 Mohm
 CD 20 pF, x2 flips about 15 us
-after GAINLOW (D, delayed)} -1000 260 0 0 0.3 0.3 {}
+after GAINLOW (D, delayed).
+CD sits on VDD, so DR rises with
+the supply and D starts low} -1000 260 0 0 0.3 0.3 {}
 T {x4: EN = GAINLOW or D
 branches join first, leave last} -540 -10 0 0 0.3 0.3 {}
 T {x5: SW = GAINLOW and D, inverted
