@@ -196,12 +196,12 @@ N -1300 300 -1300 330 {lab=VDD}
 N -1300 330 -1300 360 {lab=VDD}
 N -1300 390 -1300 420 {lab=SH}
 C {lab_wire.sym} -1300 405 0 0 {name=l41 lab=SH}
-C {sg13g2_pr/rppd.sym} -1300 450 0 0 {name=RSH w=0.5u l=27u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1300 450 0 0 {name=RSH w=0.5u l=30u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1300 480 0 0 {name=l42 lab=REF}
-T {MRS 4u/0.13u and RSH 0.5u x 27u
-shunt RT in low gain, so the drop
-falls to about 0.09 V, a step of
-10.5 to 13.5 dB over the corners} -1390 -10 0 0 0.3 0.3 {}
+T {MRS 4u/0.13u and RSH 0.5u x 30u
+shunt RT in low gain, so REF
+rises to the top of the OTA's
+input range (VDD - 0.1 V, typ)} -1390 -10 0 0 0.3 0.3 {}
 T {RT 0.5u x 150u, RB 0.5u x 50u
 MR 8u/0.3u, the loads' length,
 source and body on VX,
@@ -331,9 +331,9 @@ N 460 300 560 300 {lab=GSR}
 C {sg13g2_pr/cap_cmim.sym} 460 270 0 0 {name=CGR model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
 C {lab_pin.sym} 460 240 0 0 {name=l44 lab=VDD}
 C {lab_pin.sym} 560 300 0 1 {name=l45 lab=GSR}
-T {RGR and CGR ramp REF over a few us.
-The gain-step sequencer moves SW only
-while its branches are joined to VBP} 300 340 0 0 0.3 0.3 {}
+T {RGR and CGR set about the time
+of RF and CF in the gain-step cell,
+so MRS turns with its fixed branches} 300 340 0 0 0.3 0.3 {}
 
 T {VBP clamp} 860 160 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 300 0 0 {name=PCL l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
