@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pribal_gain_step} 700 420 0 0 0.6 0.6 {}
+T {pribal_gain_step} 700 560 0 0 0.6 0.6 {}
 C {iopin.sym} -1240 -600 0 1 {name=p_vdd lab=VDD}
 C {iopin.sym} -1240 480 0 1 {name=p_vss lab=VSS}
 C {ipin.sym} -1240 200 0 0 {name=p_gainlow lab=GAINLOW}
@@ -21,6 +21,8 @@ N 1020 -600 1160 -600 {lab=VDD}
 N -1240 480 -1160 480 {lab=VSS}
 C {lab_pin.sym} -1160 480 0 1 {name=l1 lab=VSS}
 T {Sequencer} -1200 60 0 0 0.4 0.4 {}
+T {x1 to x5 kit inv_1 and nand2_1,
+which drive only gates and RCs} -1200 110 0 0 0.3 0.3 {}
 N -1240 200 -1160 200 {lab=GAINLOW}
 N -1160 200 -1120 200 {lab=GAINLOW}
 N -1160 200 -1160 320 {lab=GAINLOW}
@@ -56,7 +58,7 @@ T {RD rhigh 0.5u x 368u, 1.1 Mohm
 CD 20 pF, x2 flips about 15 us
 after GAINLOW (D, delayed).
 CD sits on VDD, so DR rises with
-the supply and D starts low} -1000 260 0 0 0.3 0.3 {}
+the supply and D starts low} -1060 330 0 0 0.3 0.3 {}
 T {x4: EN = GAINLOW or D
 branches join first, leave last} -540 -10 0 0 0.3 0.3 {}
 T {x5: SW = GAINLOW and D, inverted
@@ -71,7 +73,7 @@ C {sg13g2_pr/cap_cmim.sym} -100 410 0 0 {name=CF model=cap_cmim w=52u l=52u m=1 
 C {lab_pin.sym} -100 380 0 0 {name=l10 lab=VDD}
 T {RF 1.1 Mohm, CF 4 pF, 4.4 us, close to
 RGR and CGR, so the fixed branches
-turn on and off with the reference} -240 470 0 0 0.3 0.3 {}
+turn on and off with the reference} -150 470 0 0 0.3 0.3 {}
 N -400 100 -330 100 {lab=EN}
 C {lab_wire.sym} -370 100 0 0 {name=l11 lab=EN}
 C {sg13g2_pr/rppd.sym} -300 100 3 1 {name=RG w=0.5u l=384u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -181,5 +183,5 @@ C {sg13g2_pr/cap_cpara.sym} 1100 10 0 0 {name=CPN model=cparasitic C=10f spicepr
 C {lab_pin.sym} 1100 40 0 0 {name=l25 lab=VSS}
 T {MBN[1:2], RBN[1:2] and
 MFN[1:5], RFN[1:5]: seven
-units on XN} 1180 -150 0 0 0.3 0.3 {}
-T {10 fF wire load on XP and XN} 820 80 0 0 0.3 0.3 {}
+units on XN} 1060 60 0 0 0.3 0.3 {}
+T {10 fF wire load on XP and XN} 700 160 0 0 0.3 0.3 {}
