@@ -8,6 +8,10 @@ vsource emf 0 dc 0 ac 1
 
 vgainlow gainlow 0 dc 0
 
+* gmin as in the ac bench; with the default the high-gain operating point fell back to a
+* transient one at slow_hot and took minutes (2026-12-24)
+.options gmin=1e-13
+
 .control
 set wr_singlescale
 set wr_vecnames
