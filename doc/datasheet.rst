@@ -6,32 +6,34 @@ Pribal is a wideband inductorless balun low-noise amplifier on IHP SG13G2 at
 50 ohm single-ended antenna path to its input and the RF port of a passive
 mixer to its two outputs. It covers 400 MHz to 1.4 GHz, which holds the 450
 and 900 MHz ISM bands and the 600 MHz and 1.4 GHz WMTS bands, over 1.08 to
-1.32 V and -20 to 85 C. A switched gain step lowers the gain by 10.6 to 11.9 dB (extracted, the
-table's run)
-when a strong transmitter is near.
+1.32 V and -20 to 85 C. A switched gain step lowers the gain by 10.2 to 13.4 dB (extracted, the
+table's run) when a strong transmitter is near.
 
 Operation
 ---------
 
 A common-gate (CG) stage matches the 50 ohm source, and a cascoded
-common-source (CS) stage with about 2.35 times its transconductance inverts
+common-source (CS) stage with about four times its transconductance inverts
 the same input. The two outputs are therefore balanced, and the CG device's
-channel noise cancels in their difference. Each output is loaded by a triode
-PMOS, with an rppd bar beside it, whose gate is driven from the opposite
-output through a high-pass RC network (double feedback). This feedback
-cancels part of the load conductance and raises the gain without more
-headroom. A slow common-mode loop holds the loads' mean drop at a fixed
-fraction of their overdrive, and a start-up path keeps the loads fully on
-until the bias has arrived. NMOS source followers, AC-coupled from the core,
-drive the mixer.
+channel noise cancels in their difference. Each output is loaded by rppd
+bars that carry about three quarters of its DC current, beside a small
+triode PMOS whose gate is driven from the opposite output through a
+high-pass RC network (double feedback). This feedback cancels part of the
+load conductance and raises the gain without more headroom. A slow
+common-mode loop holds the loads' mean drop at 0.75 of their overdrive, about
+0.37 V, and a start-up path keeps the loads fully on until the bias has
+arrived. NMOS source followers, AC-coupled from the core, drive the mixer.
 
-In low gain a branch of PMOS switches in series with rppd turns on beside
-each load, and the common-mode reference drops with it. Both move through
-matched RC networks with a time constant near 4 us, so the loads and the
-branches hand the current over smoothly. The synthesisable control block
-``pribal_gain_control`` synchronises the AGC's request and allows one change
-in each dwell of 4096 clock cycles (128 us at 32 MHz). It starts in high gain
-from reset, and its first change can come only after a full dwell.
+In low gain, PMOS branches in series with rppd join each output, three units
+on OUTP's node and nine on OUTN's, with their gates on the common-mode
+amplifier's output, so the loop sets the branch current while the common-mode
+reference drops to a drop near 0.09 V. A sequencer of the kit's standard cells
+with RC delays joins the branch gates to the loop before the reference moves
+and releases them after it has returned, and the branches stay off through
+the supply ramp. The synthesisable control block ``pribal_gain_control``
+synchronises the AGC's request and allows one change in each dwell of 4096
+clock cycles (128 us at 32 MHz). It starts in high gain from reset, and its
+first change can come only after a full dwell.
 
 .. image:: images/pribal_core_schematic.png
    :width: 640
@@ -175,35 +177,82 @@ Layout
    :width: 480
 
 The core (``pribal_core``) is drawn in Magic by ``layout/pribal_core.tcl``:
-158.6 um by 201.5 um, with zero DRC errors and an LVS match. The two loads and
-their coupling networks are mirrored about the centre line, the CG and CS
-devices are interdigitated units with dummies, and the sink mirror is
-common-centroid. The bias generator, the followers and the gain step are still
-schematics.
+158.6 um by 201.5 um, with zero DRC errors and an LVS match. The script places
+every group at written coordinates and joins it with straight wires. The loads
+share one PMOS cell in one row, with M3's two units on the centroid of M4's
+nine, and R3's two bars stand at the ends of R4's nine. The CG and CS devices
+are interleaved units with dummies, the sink mirror is common-centroid, VGCG
+is decoupled at both ends of the cascode row, and every guard ring is strapped
+to its bus at each unit gap. The bias generator, the followers and the gain
+step are still schematics.
+
+Noise budget
+------------
+
+The noise bench splits F - 1 term by term at 900 MHz and 1.4 GHz, on the
+extracted core as on the schematic (``signoff run signoff/pribal.toml``,
+started 2026-12-24 03:12 UTC).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - typ, 900 MHz
+     - typ, 1.4 GHz
+     - slow_hot, 900 MHz
+     - slow_hot, 1.4 GHz
+   * - XP load, M3 and R3
+     - 0.31
+     - 0.29
+     - 0.34
+     - 0.32
+   * - XN load, M4 and R4
+     - 0.10
+     - 0.12
+     - 0.12
+     - 0.14
+   * - CS channel, gate and substrate
+     - 0.27
+     - 0.30
+     - 0.32
+     - 0.37
+   * - Sink M6 and R6
+     - 0.36
+     - 0.36
+     - 0.37
+     - 0.37
+   * - Followers and their sinks
+     - 0.18
+     - 0.33
+     - 0.25
+     - 0.48
+   * - CG residue, cascode and the rest
+     - 0.06
+     - 0.07
+     - 0.08
+     - 0.09
+
+The sink and the followers at the band edge are the terms furthest over
+Pribal architecture's budget, and the slow_hot corner has 0.05 dB of margin.
 
 Known limitations
 -----------------
 
-- The noise figure misses the specification's 4.5 dB at every corner (see the
-  table). The triode loads and the sink are its largest terms, and the design
-  failure note Noise figure above the specification records three attempts.
-- The imbalance between the outputs is marginal under mismatch: mean plus
-  three sigma of 30 samples misses the 1.5 dB limit at typ, slow_cold (by
-  0.0004 dB) and fast_cold in high gain and at fast_cold in low gain on the
-  draws of the table (extracted and schematic alike), and met it at every
-  corner on an earlier extracted netlist that held the layout's dummies (1.08
-  to 1.36 dB, signoff run started 2026-12-23 19:08 UTC). The design failure note
-  Sign-off over CI's time gives both.
-- In low gain the DC solution is not unique: a solver can reach a second
-  operating point with a collapsed input stage. The gain-step transient reaches
-  the working one; whether power-up or a gain change can leave the circuit in
-  the other has not been analysed.
+- The imbalance between the outputs misses the 1.5 dB limit: mean plus
+  three sigma of 30 samples reads up to 3.0 dB (slow_cold), and 1.8 to
+  2.2 dB with no mismatch, nearly all at 1.4 GHz, because OUTP's node rolls
+  off before OUTN's. The design failure note High-gain imbalance against the
+  band edge gives the trade against the gain at slow_hot. In low gain the
+  imbalance reaches 1.8 dB at slow_cold under mismatch.
+- In low gain the DC solution is not unique. At slow_hot the low-gain
+  compression sweep starts from a wrong operating point, so the table has no
+  low-gain P1dB there. The gain-step transient and the low-gain AC runs reach
+  the working state; whether power-up or a gain change can leave the circuit
+  in the other has not been analysed.
+- At slow_hot XCM sits 30 mV under its reference, because the VBP clamp
+  holds VBP above the value the loads want there.
 - The stretch rows (3.5 dB noise figure at typ, -10 dB S11 at the worst
   corner) are missed.
-- The gain step is 10.6 to 11.9 dB (extracted, the table's run) rather than
-  the planned 12 dB, because the
-  common-mode amplifier's input range stops the low-gain drop near
-  VDD - 0.1 V.
 - In low gain the 900 MHz gain rises by up to 1.3 dB before it compresses
   (extracted, the table's run).
 - The bias generator, the followers and the gain step have no layout yet, and

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn (rows 1 to 10), and the
 first circuit and the revised plan were reviewed again (rows 11 to 27). Rows 28
-to 33 were met while the circuit, the gain step and its benches were built. Each
+to 35 were met while the circuit, the gain step and its benches were built.
+Rows 36 to 52 come from the review of the second circuit, its layout, model
+and benches, and are worked in the third circuit. Each
 row is a failing case, what it would break, what the design does about it,
 and where this project checks it. The rows of the specification named here
 run in CI through ``signoff/pribal.toml`` and ``signoff/pribal_core.toml``,
@@ -214,3 +216,88 @@ and whatever is still open is on ``signoff/pending``.
      - misses the imbalance rows; a wrong low-gain state
      - Open: both rows and the second state are listed in ``signoff/pending``. The ac deck takes gmin=1e-14 for one sample whose operating point went to NaN.
      - ``imbalance`` and ``low_imbalance`` rows; note on the sign-off time in ``doc/failures``
+   * - 36
+     - A noise current at XP reaches the output exactly as one at IN does, so each load adds Rs times its noise conductance to F - 1 whatever the double feedback does. The second circuit's loads took 1.49 of F - 1 and read 5.82 dB at typ.
+     - breaks the noise figure at every corner
+     - The loads are rebuilt: rppd carries about three quarters of each node's current (R3 2 and R4 9 bars of 2u x 5.6u), a small 0.3 um PMOS (2 and 9 units of 5u) keeps the rest, and the tracking reference puts the drop at 0.75 of the loads' overdrive (about 0.37 V). The load terms fell from 1.49 to about 0.45 of F - 1 at typ.
+     - ``nf`` row; the noise bench's ``excess_load_m3_900m`` to ``excess_load_m4_1g4`` terms
+   * - 37
+     - At 400 MHz the 0.13 um load's flicker noise still counts, and a 0.3 um load is 13 to 20 percent quieter per siemens in band.
+     - a small error at the band's low edge
+     - The loads are 0.3 um long, and the start-up bench's threshold probes follow that length.
+     - ``nf`` row at 400 MHz; the load terms
+   * - 38
+     - The old triode rule kept the loads deep in triode, where they are noisiest, against a loop-gain limit that the PMOS's share of current now bounds.
+     - breaks the noise figure
+     - Loads at 0.7 to 0.8 of their overdrive, each PMOS carrying 20 to 27 percent of its node's current. The DF loop gain is 0.11 to 0.14 nominal.
+     - start-up bench's ``load3_ratio``, ``load4_ratio``, ``load3_share`` and ``load4_share``; ``loop_gain`` row
+   * - 39
+     - The model's gain row compares a fit with the sweep that it was fitted to, so it reads the fit's own residual and cannot fail.
+     - a row that cannot fail
+     - Open: the model bench is rebuilt from block runs in the next step of the work, and the finding is listed in ``signoff/pending``.
+     - ``model_gain`` row, once rebuilt
+   * - 40
+     - The model's P1dB sits about 2.7 dB above the transistors' at typ, and no row checks it.
+     - a wrong model
+     - Open, with row 39.
+     - a model P1dB row, once added
+   * - 41
+     - ``signoff/pribal_core.toml`` listed the undrawn cells, so its gain row could not be judged.
+     - an open row for nothing
+     - The drawn core is listed alone. The bias generator, the followers and the gain step enter its deck through ``[spice] include`` as schematic fixtures.
+     - ``pribal_core`` gain row
+   * - 42
+     - The tone bench's bias record started 1.2 us before the tone, so ``bias_settled_us`` printed the record's length at every corner.
+     - a figure that cannot fail as printed
+     - The bias is recorded from the end of the supply ramp, so the real hold time prints.
+     - ``tone_bias_settled`` row; known-answer case ``tone_late``
+   * - 43
+     - The low-gain compression sweep's settling check had been loosened to 0.2 dB.
+     - an eased gate
+     - 0.05 dB restored, with a dwell of 1.4 to 1.8 us at the three levels nearest compression. Settled, the low-gain P1dB reads 0.7 to 0.8 dB lower than before.
+     - ``low_p1db`` row
+   * - 44
+     - The high-gain sweep stopped at -12 dBm, above slow_cold's P1dB, so a corner that compressed higher gave only a bound.
+     - a figure that cannot be read
+     - The sweep runs to -9 dBm, and a sweep whose last level is under 1 dB of compression fails its run.
+     - ``p1db`` row; known-answer cases of the compression measurement
+   * - 45
+     - Thirty mismatch samples carry about 0.3 dB of sampling error on the imbalance's mean plus three sigma, so the verdict rode on the draw.
+     - a verdict by chance
+     - Open. On the third circuit the systematic slope of row 47 dominates (1.8 to 2.2 dB with no mismatch), so the row misses by far more than the draw can explain. The 200-sample run waits for a balanced design and is listed in ``signoff/pending``.
+     - ``imbalance`` row; the 200-sample record in the datasheet
+   * - 46
+     - The layout script held a row placer, a track router, an order generator and a clearance search, R4's centroid sat off the axis, M3 and M4 used different cells, VGCG was decoupled on one side and the rings were tied at two corners.
+     - weak matching and grounding, and a generator
+     - ``layout/pribal_core.tcl`` is 401 lines of placements and straight wires. M3 and M4 share one cell in one row (M4 M4 M3 M4 M4 M4 M4 M4 M3 M4 M4), R3 is split around the nine R4 bars, VGCG has a MIM at each end of the cascode row, the rings are strapped at every unit gap and each gate strap is fed from both ends.
+     - ``drc``, ``lvs`` and the layout fault in ``signoff/pribal_core.toml``; the layout picture
+   * - 47
+     - The core rolled off 3 dB across the band, so the followers added 0.53 of F - 1 at 1.4 GHz.
+     - breaks the noise figure at the band edge
+     - M1 has three units instead of eight, the load PMOS units are 5 um wide, and the core gain at 1.4 GHz rose, so the follower term at 1.4 GHz fell from 0.53 to 0.33 of F - 1 at typ. The core still falls 3.6 dB across the band, which stays on ``signoff/pending``.
+     - ``nf`` row at 1.4 GHz; the ac bench's ``core_gain_400m_db`` and ``core_gain_1g4_db``
+   * - 48
+     - At slow_hot the sink sat 30 mV inside triode, and XCM sat 42 mV under its reference.
+     - sink noise and the common-mode loop at the low supply
+     - M6 is six units of 36u/0.5u, about 60 mV in saturation at slow_hot (scratch operating point). XCM still sits 30 mV under REF at slow_hot, because the VBP clamp holds VBP up there (note on the common-mode floor, listed in ``signoff/pending``).
+     - start-up bench's bias points; ``cm_loop`` row
+   * - 49
+     - A fixed 0.45 V drop would rail VBP at both slow corners with wcs rppd.
+     - breaks the common-mode loop at the slow corners
+     - The reference holds the drop at 0.75 of the loads' overdrive (0.5 um and 0.3 um divider RT and RB, MR at the loads' length), so the drop is about 0.37 V at every corner and VBP stays at 0.16 V or more at slow_cold.
+     - start-up bench's ``vbp_v`` and load ratios at every corner; ``cm_loop`` row
+   * - 50
+     - At the reachable drop the loads still cost 0.6 to 0.7 of F - 1, and the budget did not close at slow_hot.
+     - breaks the noise figure at slow_hot
+     - Levers worked in turn and recorded in the noise figure note: the loads, a smaller CG device at 1.33 mA, a CS stage at four times gm1, 5 um load units and a lighter gain-step cell. The extracted figure is 3.94 dB at typ and 4.45 dB at slow_hot.
+     - ``nf`` row; the noise bench's terms
+   * - 51
+     - With rppd carrying most of each load, the gain step's branches must carry two thirds of the current, and rail-driven switches would rail VBP at slow_hot and turn the main PMOS off at fast_cold.
+     - breaks the gain step
+     - In low gain, branch units whose gates a sequencer joins to VBP let the loop set the branch current, beside fixed units on a slow RC that hold the gain under rectified current, three units on XP and nine on XN. The step is 11.2 to 13.5 dB.
+     - the project's gain-step rows; the gainstep bench's settling
+   * - 52
+     - The 0.45 pF node rule was set for a lower node impedance; at 213 to 240 ohm the node must carry 0.32 to 0.36 pF.
+     - breaks gain and noise at 1.4 GHz, or power
+     - M1 and the load units were sized down and the XP wiring thinned (102 fF extracted); XP still carries about 0.45 pF, so the rule stays on ``signoff/pending``.
+     - ``gain`` row at 1.4 GHz; the ac bench's core gain at both edges; ``power`` row
