@@ -6,8 +6,10 @@ Pribal is a wideband inductorless balun low-noise amplifier on IHP SG13G2 at
 50 ohm single-ended antenna path to its input and the RF port of a passive
 mixer to its two outputs. It covers 400 MHz to 1.4 GHz, which holds the 450
 and 900 MHz ISM bands and the 600 MHz and 1.4 GHz WMTS bands, over 1.08 to
-1.32 V and -20 to 85 C. A switched gain step lowers the gain by 10.2 to 13.4 dB (extracted, the
-table's run) when a strong transmitter is near.
+1.32 V and -20 to 85 C. A switched gain step lowers the gain by 11.2 to 13.5 dB (extracted core,
+``signoff run signoff/pribal.toml`` started 2026-12-24 04:18 UTC) when a strong
+transmitter is near. The table of electrical characteristics below was written
+for the previous circuit and has not been regenerated.
 
 Operation
 ---------
@@ -232,8 +234,11 @@ started 2026-12-24 03:12 UTC).
      - 0.08
      - 0.09
 
-The sink and the followers at the band edge are the terms furthest over
-Pribal architecture's budget, and the slow_hot corner has 0.05 dB of margin.
+These terms come from a run with an earlier gain-step cell (two loop units on
+XN and no fixed units). The sink and the followers at the band edge are the
+terms furthest over Pribal architecture's budget. With the final cell the noise
+figure is 3.95 dB at typ and 4.48 dB at slow_hot (signoff run started
+2026-12-24 04:18 UTC), 0.02 dB under the limit there.
 
 Known limitations
 -----------------

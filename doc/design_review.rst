@@ -289,7 +289,7 @@ and whatever is still open is on ``signoff/pending``.
    * - 50
      - At the reachable drop the loads still cost 0.6 to 0.7 of F - 1, and the budget did not close at slow_hot.
      - breaks the noise figure at slow_hot
-     - Levers worked in turn and recorded in the noise figure note: the loads, a smaller CG device at 1.33 mA, a CS stage at four times gm1, 5 um load units and a lighter gain-step cell. The extracted figure is 3.94 dB at typ and 4.45 dB at slow_hot.
+     - Levers worked in turn and recorded in the noise figure note: the loads, a smaller CG device at 1.33 mA, a CS stage at four times gm1, 5 um load units and a lighter gain-step cell. The extracted figure is 3.95 dB at typ and 4.48 dB at slow_hot (signoff run started 2026-12-24 04:18 UTC).
      - ``nf`` row; the noise bench's terms
    * - 51
      - With rppd carrying most of each load, the gain step's branches must carry two thirds of the current, and rail-driven switches would rail VBP at slow_hot and turn the main PMOS off at fast_cold.

@@ -56,5 +56,8 @@ R4 and M4 to 4.5 times R3 and M3, and M1 to three units. With the
 loop-driven gain-step cell and the extracted core, ``signoff run
 signoff/pribal.toml`` (started 2026-12-24 03:12 UTC) reads 3.94 dB at typ,
 4.45 dB at slow_hot, 3.39 dB at slow_cold and 3.57 dB at fast_cold, so the
-row is met with 0.05 dB to spare at slow_hot. The stretch row of 3.5 dB at
+row is met with 0.05 dB to spare at slow_hot. With the final gain-step cell
+(three and nine branch units, loop and fixed) the run started 2026-12-24
+04:18 UTC reads 3.95, 4.48, 3.41 and 3.58 dB, 0.02 dB under the limit at
+slow_hot. The stretch row of 3.5 dB at
 typ is still missed.
