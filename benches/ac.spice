@@ -10,6 +10,14 @@ vsource emf 0 dc 0 ac 1
 * at gmin=1e-14 and one loopgain sample (fast_cold, seed 30) at the default gmin, while both
 * solved at gmin=1e-13 (2026-12-24).
 .options gmin=1e-13
+* The search starts with VDD at the supply, as power-up does, and the outputs near their
+* 0.55 V; the low-gain compression deck gives the reason. noopiter skips the first plain
+* Newton solve and goes straight to gmin stepping: on the circuit with the smaller coupling
+* capacitors, 4 of the 364 ac, ac_low and loop-gain mismatch runs at the four corners gave no
+* operating point without it and none with it, and the other runs' figures moved by 0.006 or
+* less (2026-12-24).
+.options noopiter
+.nodeset v(vdd)={vdd} v(outp)=0.55 v(outn)=0.55
 
 .control
 set wr_singlescale

@@ -11,6 +11,8 @@ vgainlow gainlow 0 dc 0
 * gmin as in the ac bench; with the default the high-gain operating point fell back to a
 * transient one at slow_hot and took minutes (2026-12-24)
 .options gmin=1e-13
+* Straight to gmin stepping, as in the ac bench, whose note gives the reason
+.options noopiter
 
 .control
 set wr_singlescale

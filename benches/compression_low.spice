@@ -11,11 +11,18 @@ bsource emf 0 v = sin(2*pi*900e6*time) * v(amplitude)
 
 * The default reltol halves the time of the levels above -6 dBm and moved P1dB by 0.2 dB
 * at typ and 0.1 dB at slow_cold against reltol=1e-4 with seven levels.
-* At this reltol the operating point at slow_hot lands in a false state with VDD at 1 mV,
-* which reltol=1e-4 avoids, but then the four corners ran past 36 minutes each, near the
-* bench's 45-minute limit (2026-12-24).
+* At this reltol Newton's first operating point, started from zero, stopped at typ and at
+* slow_hot on a false solution: VDD at 1.3 mV, 1.2 A through the 1 ohm supply resistor and a
+* follower's isolation diode at -9.9 V with 4e28 A, which no device can carry; the huge
+* currents widen reltol's tolerance until the iteration counts as converged. reltol=1e-4
+* avoids it, but then the four corners ran past 36 minutes each, near the bench's 45-minute
+* limit. The nodeset starts Newton with VDD at the supply, as power-up does; ngspice
+* releases it for the final iterations, so it picks the start and not the solution, and it
+* gave the true operating point at typ and slow_hot (op only, 2026-12-24). noopiter, as in
+* the ac bench, skips the plain Newton solve that stopped on the false point.
 * KLU as in the high-gain sweep.
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-3 klu noopiter
+.nodeset v(vdd)={vdd}
 
 .control
 set wr_singlescale

@@ -1319,15 +1319,15 @@ proc measure::startup {dir args} {
     set common_swing [window_swing $times $commons $settled $span "$path: XCM"]
 
     # Compare each load's drop with its overdrive
+    # A load whose |Vgs| stays under its |Vt| is cut off and has no triode ratio, so its
+    # ratio is left out; the other figures of the run still print.
     set gate_drive [expr {$supply - [dict get $ends vbp]}]
     set ratios {}
     foreach load {3 4} node {xp xn} {
         set overdrive [expr {$gate_drive - abs([dict get $ends vt$load])}]
-        if {!($overdrive > 0.0)} {
-            error [format "%s: load %d has |Vgs| %g V under its |Vt| %g V" \
-                $path $load $gate_drive [expr {abs([dict get $ends vt$load])}]]
+        if {$overdrive > 0.0} {
+            lappend ratios load${load}_ratio [expr {($supply - [dict get $ends $node])/$overdrive}]
         }
-        lappend ratios [expr {($supply - [dict get $ends $node])/$overdrive}]
     }
 
     # Give each PMOS load's share of its node's current, against the rppd beside it
@@ -1352,8 +1352,7 @@ proc measure::startup {dir args} {
         vgcg_v [dict get $ends vgcg] \
         in_v [dict get $ends in] \
         xcm_v [dict get $ends xcm] \
-        load3_ratio [lindex $ratios 0] \
-        load4_ratio [lindex $ratios 1] \
+        {*}$ratios \
         load3_share [lindex $shares 0] \
         load4_share [lindex $shares 1]
 }

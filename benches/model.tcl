@@ -119,7 +119,10 @@ proc model::deck_head {settings title gain_level} {
 proc model::ac_deck {settings state} {
     set level [expr {$state eq "low" ? "{vdd}" : "0"}]
     set text [deck_head $settings "Pribal model fit, small signal in $state gain" $level]
-    append text "vsource emf 0 dc 0 ac 1\n\n"
+    append text "vsource emf 0 dc 0 ac 1\n"
+    # The ac bench's gmin: at the default 1e-12 the operating point of the circuit with RF3
+    # and RF4 at one hundredth went to NaN at slow_hot (2026-12-24)
+    append text ".options gmin=1e-13\n\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
     if {$state eq "high"} {
         append text "* Refer the differential output noise to the source\n"

@@ -52,22 +52,22 @@ R4 9 bars of R3's bar, 80 ohm} 800 -900 0 0 0.3 0.3 {}
 N -520 -820 -420 -820 {lab=G3}
 N -420 -820 -330 -820 {lab=G3}
 C {lab_wire.sym} -470 -820 0 0 {name=l2 lab=G3}
-C {sg13g2_pr/rppd.sym} -420 -850 2 1 {name=RF3 w=0.5u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -420 -850 2 1 {name=RF3 w=0.5u l=2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -420 -880 0 0 {name=l3 lab=VBP}
-C {sg13g2_pr/cap_cmim.sym} -300 -820 1 1 {name=CF3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-T {RF3 8.3 kohm, CF3 1.35 pF
-14 MHz corner} -500 -790 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} -300 -820 1 1 {name=CF3 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+T {RF3 1.1 kohm, CF3 97 fF: with M3's gate a corner
+near 1 GHz that lifts XP toward the band edge} -500 -790 0 0 0.3 0.3 {}
 N -270 -820 270 -620 {lab=XN}
 N -270 -620 270 -820 {lab=XP}
-C {sg13g2_pr/cap_cmim.sym} 300 -820 3 0 {name=CF4[1:2] model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -820 3 0 {name=CF4[1:2] model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
 N 330 -1100 330 -820 {lab=C4}
 N 380 -1100 380 -820 {lab=G4}
 N 380 -820 420 -820 {lab=G4}
 N 420 -820 520 -820 {lab=G4}
 C {sg13g2_pr/rppd.sym} 420 -850 2 1 {name=RF4[1:2] w=0.5u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -880 0 0 {name=l4 lab=VBP}
-T {CF4 2 x CF3
-RF4 RF3 / 2} 340 -790 0 0 0.3 0.3 {}
+T {CF4 2 x 86 fF in series with M4's 0.2 pF gate,
+so XP no longer carries that gate; RF4 2 x 8.3 kohm} -150 -1010 0 0 0.3 0.3 {}
 
 N -700 -790 -700 -660 {lab=XP}
 N -700 -660 -560 -660 {lab=XP}

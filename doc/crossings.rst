@@ -3,7 +3,7 @@ Crossings
 
 This file is written by ``tools/crossings.tcl`` (``make crossings``) from
 ``signoff sim benches/crossings.toml ac ac_low noise startup gainstep --corner CORNER --samples 0``,
-run on 2026-12-23 on the schematic. Each crossing
+run on 2026-12-24 on the schematic. Each crossing
 runs once, outside CI. A miss names the specification's row and its limit.
 
 .. list-table::
@@ -31,66 +31,66 @@ runs once, outside CI. A miss names the specification's row and its limit.
      - 1.32
      - -20
      - wcs
-     - 17.212
-     - -8.6448
-     - 0.28142
-     - 5.1589
-     - no value
-     - no value
-     - no value
-     - 10.93
-     - -9.6876
-     - 26.53
-     - 2.7827
-     - nf 5.15887 dB (at most 4.5); startup printed no figures (measure startup: build/crossings/slow_cold_high/spec/startup/slow_cold_high/startup.dat: VBP last enters 0.005 V of its final value at 4.22491e-06 s, after the last window starts at 4e-06 s)
+     - 18.403
+     - -9.3558
+     - 0.3421
+     - 3.357
+     - 0.14678
+     - 60.779
+     - 0.33599
+     - 12.385
+     - -11.559
+     - 40.224
+     - 6.834
+     - power 12.5347 mW (at most 12)
    * - fast_hot_low
      - ff
      - 1.08
      - 85
      - bcs
-     - 15.064
-     - -8.5619
-     - 0.34269
-     - 6.8028
-     - 0.39364
-     - 19.92
-     - 0.28902
-     - 11.519
-     - -10.429
-     - 17.465
-     - 2.2424
-     - nf 6.80277 dB (at most 4.5)
+     - 15.378
+     - -8.8776
+     - 0.81727
+     - 4.7128
+     - 0.0014716
+     - 22.94
+     - 0.27803
+     - 12.229
+     - -11.551
+     - 18.655
+     - 2.9654
+     - nf 4.7128 dB (at most 4.5)
    * - fast_wcs
      - ff
      - 1.32
      - -20
      - wcs
-     - 17.088
-     - -8.301
-     - 0.2545
-     - 5.4507
-     - no value
-     - no value
-     - no value
-     - 12.001
-     - -9.3546
-     - 26.426
-     - 2.4018
-     - nf 5.45074 dB (at most 4.5); startup printed no figures (measure startup: build/crossings/fast_wcs/spec/startup/fast_wcs/startup.dat: VBP last enters 0.005 V of its final value at 4.28439e-06 s, after the last window starts at 4e-06 s)
+     - 18.435
+     - -8.7416
+     - 0.322
+     - 3.4372
+     - 0.13684
+     - 58.153
+     - 0.387
+     - 13.294
+     - -11.297
+     - 36.587
+     - 9.2561
+     - power 13.6772 mW (at most 12)
    * - slow_bcs
      - ss
      - 1.08
      - 85
      - bcs
-     - 15.876
-     - -8.2698
-     - 0.31995
-     - 6.4055
-     - 0.34823
-     - 19.531
-     - 0.18708
-     - 11.207
-     - -10.571
-     - 17.559
-     - 3.3072
-     - nf 6.40554 dB (at most 4.5)
+     - 15.035
+     - -9.2787
+     - 0.8763
+     - 4.729
+     - 0.001367
+     - 24.072
+     - 0.2345
+     - 10.848
+     - -11.497
+     - 18.535
+     - 9.9463
+     - nf 4.729 dB (at most 4.5)

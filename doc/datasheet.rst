@@ -6,10 +6,11 @@ Pribal is a wideband inductorless balun low-noise amplifier on IHP SG13G2 at
 50 ohm single-ended antenna path to its input and the RF port of a passive
 mixer to its two outputs. It covers 400 MHz to 1.4 GHz, which holds the 450
 and 900 MHz ISM bands and the 600 MHz and 1.4 GHz WMTS bands, over 1.08 to
-1.32 V and -20 to 85 C. A switched gain step lowers the gain by 11.2 to 13.5 dB (extracted core,
-``signoff run signoff/pribal.toml`` started 2026-12-24 04:18 UTC) when a strong
-transmitter is near. The table of electrical characteristics below was written
-for the previous circuit and has not been regenerated.
+1.32 V and -20 to 85 C. A switched gain step lowers the gain by 11.0 to 12.9 dB (extracted core,
+``signoff run signoff/pribal.toml`` started 2026-12-24 07:43 UTC) when a strong
+transmitter is near. The table of electrical characteristics below comes from
+that run and from a schematic run of the shorter benches, both named above the
+table.
 
 Operation
 ---------
@@ -21,7 +22,13 @@ channel noise cancels in their difference. Each output is loaded by rppd
 bars that carry about three quarters of its DC current, beside a small
 triode PMOS whose gate is driven from the opposite output through a
 high-pass RC network (double feedback). This feedback cancels part of the
-load conductance and raises the gain without more headroom. A slow
+load conductance and raises the gain without more headroom. The two networks
+are not scaled copies: CF4 is small (two 86 fF units), so OUTP's node drives
+only about half of M4's gate, and RF3 with CF3 (1.1 kohm, 97 fF) puts M3's
+corner near 1 GHz, so M3's feedback grows across the band and lifts OUTP's
+node where its pole takes it away. Both keep the outputs balanced at the
+band edge (design failure note High-gain imbalance against the band edge);
+the DF loop gain is about 0.02 to 0.03. A slow
 common-mode loop holds the loads' mean drop at 0.75 of their overdrive, about
 0.37 V, and a start-up path keeps the loads fully on until the bias has
 arrived. NMOS source followers, AC-coupled from the core, drive the mixer.
@@ -150,11 +157,10 @@ the gain 2 to 3 clock cycles later, but never within 4096 cycles of reset or of
 the last change. A change settles within the time given in the table above,
 well inside the dwell, so you can keep using the output while it settles.
 
-Note that in low gain the 900 MHz gain first rises by up to 1.3 dB (extracted,
-the table's run, at typ) as the
-input grows, because the common-mode loop is about ten times slower there and
-the loads' mean drop grows under a strong signal. Your AGC should allow for
-this before the gain compresses near 0 dBm.
+Note that in low gain the input compresses near -5 dBm at typ and -3 dBm at
+fast_cold, but near -14 to -15 dBm at the slow corners at 1.08 V, lower than
+in high gain there (extracted, the table's run). The 900 MHz gain rises by at
+most 0.04 dB before it compresses.
 
 The block is hardened with the PDK's stock OpenROAD flow on the slow (1.08 V,
 125 C) and fast (1.32 V, -40 C) standard-cell libraries. Its testbench,
@@ -179,7 +185,7 @@ Layout
    :width: 480
 
 The core (``pribal_core``) is drawn in Magic by ``layout/pribal_core.tcl``:
-158.6 um by 201.5 um, with zero DRC errors and an LVS match. The script places
+158.6 um by 179.5 um, with zero DRC errors and an LVS match. The script places
 every group at written coordinates and joins it with straight wires. The loads
 share one PMOS cell in one row, with M3's two units on the centroid of M4's
 nine, and R3's two bars stand at the ends of R4's nine. The CG and CS devices
@@ -192,8 +198,8 @@ Noise budget
 ------------
 
 The noise bench splits F - 1 term by term at 900 MHz and 1.4 GHz, on the
-extracted core as on the schematic (``signoff run signoff/pribal.toml``,
-started 2026-12-24 03:12 UTC).
+extracted core as on the schematic. The table holds the extracted core's terms
+(``signoff run signoff/pribal.toml``, started 2026-12-24 07:43 UTC).
 
 .. list-table::
    :header-rows: 1
@@ -204,20 +210,20 @@ started 2026-12-24 03:12 UTC).
      - slow_hot, 900 MHz
      - slow_hot, 1.4 GHz
    * - XP load, M3 and R3
-     - 0.31
-     - 0.29
-     - 0.34
      - 0.32
-   * - XN load, M4 and R4
-     - 0.10
-     - 0.12
-     - 0.12
-     - 0.14
-   * - CS channel, gate and substrate
-     - 0.27
      - 0.30
-     - 0.32
-     - 0.37
+     - 0.35
+     - 0.33
+   * - XN load, M4 and R4
+     - 0.09
+     - 0.11
+     - 0.11
+     - 0.13
+   * - CS channel, gate and substrate
+     - 0.25
+     - 0.28
+     - 0.31
+     - 0.35
    * - Sink M6 and R6
      - 0.36
      - 0.36
@@ -225,41 +231,52 @@ started 2026-12-24 03:12 UTC).
      - 0.37
    * - Followers and their sinks
      - 0.18
-     - 0.33
+     - 0.29
      - 0.25
-     - 0.48
+     - 0.42
    * - CG residue, cascode and the rest
-     - 0.06
-     - 0.07
-     - 0.08
+     - 0.10
      - 0.09
+     - 0.11
+     - 0.11
 
-These terms come from a run with an earlier gain-step cell (two loop units on
-XN and no fixed units). The sink and the followers at the band edge are the
-terms furthest over Pribal architecture's budget. With the final cell the noise
-figure is 3.95 dB at typ and 4.48 dB at slow_hot (signoff run started
-2026-12-24 04:18 UTC), 0.02 dB under the limit there.
+The sink and the followers at the band edge are the terms furthest over
+Pribal architecture's budget. The noise figure is 3.88 dB at typ and 4.36 dB
+at slow_hot, 0.14 dB under the limit there.
 
 Known limitations
 -----------------
 
-- The imbalance between the outputs misses the 1.5 dB limit: mean plus
-  three sigma of 30 samples reads up to 3.0 dB (slow_cold), and 1.8 to
-  2.2 dB with no mismatch, nearly all at 1.4 GHz, because OUTP's node rolls
-  off before OUTN's. The design failure note High-gain imbalance against the
-  band edge gives the trade against the gain at slow_hot. In low gain the
-  imbalance reaches 1.8 dB at slow_cold under mismatch.
-- In low gain the DC solution is not unique. At slow_hot the low-gain
-  compression sweep starts from a wrong operating point, so the table has no
-  low-gain P1dB there. The gain-step transient and the low-gain AC runs reach
-  the working state; whether power-up or a gain change can leave the circuit
-  in the other has not been analysed.
+- The imbalance between the outputs meets the 1.5 dB limit with little
+  margin: mean plus three sigma of 30 samples reads 1.14 to 1.44 dB over the
+  corners (the table's run), over the 1.0 dB that the work aims at. With 200
+  samples it reads 1.03 dB at typ (mean 0.47 dB, sigma 0.19 dB) and 1.10 dB
+  at fast_cold (mean 0.48 dB, sigma 0.21 dB), extracted core, from ``signoff
+  sim signoff/pribal.toml ac --corner typ,fast_cold --samples 200 -j 3``
+  (started 2026-12-24 07:41 UTC, outside CI). The design failure note
+  High-gain imbalance against the band edge gives the coupling networks
+  that balance the band edge. In low gain the imbalance reaches 1.47 dB at
+  slow_cold.
+- The low-gain P1dB misses the project's -13 dBm at slow_hot (-13.67 dBm)
+  and slow_cold (-15.13 dBm). At those corners the sweep's -6 dBm level is
+  already 1.6 dB down, so the figure is read between its -25 and -6 dBm
+  levels.
+- The low-gain compression sweep's first operating point had landed on a
+  false solution of the solver (VDD near 1 mV, with currents no device can
+  carry) at typ and slow_hot; the deck now starts the search with VDD at the
+  supply and skips the plain Newton solve (design failure note False
+  operating point of the low-gain sweep).
+  A low-gain state with a 4.8 ohm input that KLU once reached in the
+  low-gain AC deck has not been analysed; whether power-up or a gain change
+  can reach it is open.
+- The crossings outside CI (``make crossings``, schematic, 2026-12-24) miss
+  the power row at 1.32 V and -20 C (12.5 and 13.7 mW) and the noise figure
+  at 1.08 V and 85 C (4.71 and 4.73 dB); the start-up relaxation reads 61 and
+  58 mV at 1.32 V and -20 C against the project's 50 mV.
 - At slow_hot XCM sits 30 mV under its reference, because the VBP clamp
   holds VBP above the value the loads want there.
 - The stretch rows (3.5 dB noise figure at typ, -10 dB S11 at the worst
   corner) are missed.
-- In low gain the 900 MHz gain rises by up to 1.3 dB before it compresses
-  (extracted, the table's run).
 - The bias generator, the followers and the gain step have no layout yet, and
   the design rules of the DF core that are not met are listed in
   ``signoff/pending``.

@@ -214,7 +214,7 @@ and whatever is still open is on ``signoff/pending``.
    * - 35
      - Without the dummies the mismatch draws follow the schematic's, and the imbalance (extracted, signoff run of 2026-12-23 22:14 UTC) reads 1.52 dB at typ, 1.5004 dB at slow_cold and 1.65 dB at fast_cold, the low-gain imbalance 1.52 dB at fast_cold, against 1.08 to 1.36 dB with the dummies in. In low gain the solver can also reach a second operating point (4.8 ohm input).
      - misses the imbalance rows; a wrong low-gain state
-     - Open: both rows and the second state are listed in ``signoff/pending``. The ac deck takes gmin=1e-14 for one sample whose operating point went to NaN.
+     - Both rows are met on the third circuit with its coupling networks retuned (row 45). The ac, ac_low and loop-gain decks take gmin=1e-13, a nodeset on VDD and the outputs, and ``noopiter``, with which all 364 mismatch runs at the four corners solved (note on the false operating point of the low-gain sweep). The 4.8 ohm low-gain state is still listed in ``signoff/pending``.
      - ``imbalance`` and ``low_imbalance`` rows; note on the sign-off time in ``doc/failures``
    * - 36
      - A noise current at XP reaches the output exactly as one at IN does, so each load adds Rs times its noise conductance to F - 1 whatever the double feedback does. The second circuit's loads took 1.49 of F - 1 and read 5.82 dB at typ.
@@ -264,7 +264,7 @@ and whatever is still open is on ``signoff/pending``.
    * - 45
      - Thirty mismatch samples carry about 0.3 dB of sampling error on the imbalance's mean plus three sigma, so the verdict rode on the draw.
      - a verdict by chance
-     - Open. On the third circuit the systematic slope of row 47 dominates (1.8 to 2.2 dB with no mismatch), so the row misses by far more than the draw can explain. The 200-sample run waits for a balanced design and is listed in ``signoff/pending``.
+     - CF4 is cut to two 86 fF units, so XP no longer carries M4's 0.2 pF gate, and RF3 with CF3 (1.1 kohm, 97 fF) put M3's corner near 1 GHz, which lifts XP at the band edge; the slope across the band fell from 1.5 to about 0.5 dB. Mean plus three sigma reads 1.14 to 1.44 dB with 30 samples (signoff run started 2026-12-24 07:43 UTC) and 1.03 dB at typ and 1.10 dB at fast_cold with 200 (started 07:41 UTC), so the 30-sample verdict agrees with the 200-sample one within its sampling error. The 1.0 dB aim is listed in ``signoff/pending``.
      - ``imbalance`` row; the 200-sample record in the datasheet
    * - 46
      - The layout script held a row placer, a track router, an order generator and a clearance search, R4's centroid sat off the axis, M3 and M4 used different cells, VGCG was decoupled on one side and the rings were tied at two corners.
@@ -274,7 +274,7 @@ and whatever is still open is on ``signoff/pending``.
    * - 47
      - The core rolled off 3 dB across the band, so the followers added 0.53 of F - 1 at 1.4 GHz.
      - breaks the noise figure at the band edge
-     - M1 has three units instead of eight, the load PMOS units are 5 um wide, and the core gain at 1.4 GHz rose, so the follower term at 1.4 GHz fell from 0.53 to 0.33 of F - 1 at typ. The core still falls 3.6 dB across the band, which stays on ``signoff/pending``.
+     - M1 has three units instead of eight, the load PMOS units are 5 um wide, and the core gain at 1.4 GHz rose, so the follower term at 1.4 GHz fell from 0.53 to 0.33 of F - 1 at typ. With CF4 cut (row 45) the core falls 2.1 dB across the band at typ, which stays on ``signoff/pending``.
      - ``nf`` row at 1.4 GHz; the ac bench's ``core_gain_400m_db`` and ``core_gain_1g4_db``
    * - 48
      - At slow_hot the sink sat 30 mV inside triode, and XCM sat 42 mV under its reference.
@@ -299,5 +299,5 @@ and whatever is still open is on ``signoff/pending``.
    * - 52
      - The 0.45 pF node rule was set for a lower node impedance; at 213 to 240 ohm the node must carry 0.32 to 0.36 pF.
      - breaks gain and noise at 1.4 GHz, or power
-     - M1 and the load units were sized down and the XP wiring thinned (102 fF extracted); XP still carries about 0.45 pF, so the rule stays on ``signoff/pending``.
+     - M1 and the load units were sized down, the XP wiring thinned (102 fF extracted) and CF4 cut to 2 x 86 fF, which takes about half of M4's gate off XP; XP's driving-point capacitance is 0.49 pF at typ and 1.4 GHz, so the rule stays on ``signoff/pending``.
      - ``gain`` row at 1.4 GHz; the ac bench's core gain at both edges; ``power`` row

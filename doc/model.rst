@@ -210,9 +210,11 @@ At typ the transistors' gain falls 0.6 dB at -20 dBm and 1.2 dB at -15 dBm, then
 within 0.2 dB up to -10 dBm while the common-mode loop pulls XCM down by 90 mV. A Rapp limiter
 cannot follow that shelf, so the model's P1dB at typ reads 2.6 dB above the transistors'.
 
-With RF3 and RF4 100 times too small (the planted fault ``rf_scale``), the same run at typ
-fitted a DF corner of 90 MHz instead of 8.0 MHz, and the model's band gain fell to 9.5 dB
-against 9.9 dB on the transistors.
+With RF3 and RF4 100 times too small (the planted fault ``rf_scale``), on the circuit with
+the retuned coupling networks, the model's band gain fell to 15.71 dB at typ and 14.77 dB at
+slow_hot, against 16.69 and 15.80 dB without the fault, and the transistors read 15.75 and
+14.79 dB (the faults phase of ``signoff run signoff/pribal.toml``, started 2026-12-24 07:43
+UTC). The fitted DF corner moved from 170 to 35 MHz at typ.
 
 Running the model by hand
 -------------------------

@@ -155,10 +155,13 @@ set load_bar [resistor 2 5.6]
 set r6_bar [resistor 2 2.4]
 set r5_bar [resistor 2 7.2]
 set feedback_bar [resistor $rf_w 16]
+set rf3_bar [resistor $rf_w 2]
 set rcs_bar [resistor 0.5 10]
 set rg6_bar [resistor 0.5 40]
 set rcm_bar [resistor 0.5 96]
 set mim [device cap_cmim w 30 l 30]
+set mim_cf3 [device cap_cmim w 8 l 8]
+set mim_cf4 [device cap_cmim w 7.5 l 7.5]
 set mim_half [device cap_cmim w 30 l 15]
 set mim_cxn [device cap_cmim w $cxn_w l $cxn_l]
 
@@ -255,12 +258,13 @@ foreach {name x} {R3 -18.0 R4 -14.4 R4 -10.8 R4 -7.2 R4 -3.6 R4 0 R4 3.6 R4 7.2 
 
 # Stand the feedback bars between the gate buses and VBP, RF3 in the middle. The bars and
 # their bus stubs are spaced by the bar width, so that the rf_scale fault's 50 um bars fit.
+# Each bar's lower contact sits at 41.5; RF3 is short, so Metal3 carries its top to VBP.
 set rf_pitch [expr {$rf_w + 1.5}]
 foreach {name x} [list RF4 [expr {-$rf_pitch}] RF3 0 RF4 $rf_pitch] {
-    set bus [expr {$name eq "RF3" ? 38.3 : 36.7}]
-    cell_at $feedback_bar $x 49.74
+    lassign [expr {$name eq "RF3" ? "38.3 $rf3_bar 1.0" : "36.7 $feedback_bar 8.0"}] bus bar half
+    cell_at $bar $x [expr {41.74 + $half}]
     drop $x 41.5 $bus
-    drop $x 57.98 59.5
+    drop $x [expr {41.98 + 2 * $half}] 59.5
     hwire m4 $bus 0 $x 0.8
     hwire m4 59.5 0 $x 0.8
 }
@@ -330,13 +334,15 @@ stack 41.5 -87.3 2 5
 rect m5 74.0 -103.0 76.2 -81.0
 foreach y {-102.5 -88.5 -81.5} { via 4 75.7 $y }
 
-# Place the coupling capacitors, CF3 in the middle
-foreach x {-33.6 0 33.6} { cell_at $mim $x 80.1 }
-top_tab 0 65.8 63.0 39.9
-foreach x {-8.0 8.0} { bottom_tab $x 65.0 38.3 }
+# Place the coupling capacitors, CF3 in the middle, each bottom plate's lower edge at 64.5
+# and its top plate tapped from the centre; CF4's taps stay left of the XN shunt's plate
+cell_at $mim_cf3 0 69.1
+top_tab 0 69.1 63.0 39.9
+foreach x {-3.6 3.6} { bottom_tab $x 65.0 38.3 }
 foreach side {-1 1} {
-    top_tab [expr {$side * 25.6}] 65.8 63.0 35.1
-    bottom_tab [expr {$side * 41.6}] 65.0 61.1
+    cell_at $mim_cf4 [expr {$side * 28.5}] 68.85
+    top_tab [expr {$side * 26.0}] 68.85 63.0 35.1
+    bottom_tab [expr {$side * 30.9}] 65.0 61.1
 }
 
 # Run the buses, each over all that it reaches

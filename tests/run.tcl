@@ -1107,6 +1107,19 @@ near startup_pmos_off.load3_share 1e-9 0.0 {
     dict get [measure::startup $dir] load3_share
 }
 near startup_pmos_off.load4_share 1e-6 0.4 {dict get [measure::startup [file join $build_dir startup_pmos_off]] load4_share}
+# A load cut off at the end of the ramp has no triode ratio; VBP and the other load still print.
+# Until 2026-12-24 a cut-off load failed the whole run (case startup.load_off), which hid VBP
+# from the start-up row with the common-mode inputs swapped.
+near startup_load_off.vbp_v 1e-9 0.15 {
+    set dir [variant startup_load_off startup_pwl]
+    fill_vector $dir/startup.dat vt3 -1.2
+    set figures [measure::startup $dir]
+    if {[dict exists $figures load3_ratio]} {
+        error "load3_ratio printed for a load cut off"
+    }
+    dict get $figures vbp_v
+}
+near startup_load_off.load4_ratio 1e-6 {0.2/(1.05 - 0.45)} {dict get [measure::startup [file join $build_dir startup_load_off]] load4_ratio}
 fails_with startup_pwl.bias_settles_late "*VBP last enters*" {figures startup startup_pwl -window 1.5e-6}
 
 # A later, larger burst and a later, smaller one beside the 25 mV ramp
@@ -1241,7 +1254,6 @@ cli_fails startup.missing_file {startup -dir [file mkdir [file join $build_dir s
 cli_fails startup.missing_vector {startup -dir [set dir [variant startup_missing_vector startup_pwl]; drop_vector $dir/startup.dat ichip; set dir]}
 cli_fails startup.missing_threshold {startup -dir [set dir [variant startup_missing_threshold startup_pwl]; drop_vector $dir/startup.dat vt4; set dir]}
 cli_fails startup.dead_supply {startup -dir [set dir [variant startup_dead_supply startup_pwl]; zero_vector $dir/startup.dat vdd; set dir]}
-cli_fails startup.load_off {startup -dir [set dir [variant startup_load_off startup_pwl]; fill_vector $dir/startup.dat vt3 1.2; set dir]}
 cli_fails startup.missing_current {startup -dir [set dir [variant startup_missing_current startup_pwl]; drop_vector $dir/startup.dat ir4; set dir]}
 cli_fails startup.reverse_current {startup -dir [set dir [variant startup_reverse_current startup_pwl]; fill_vector $dir/startup.dat im4 -1e-4; set dir]}
 cli_fails startup.no_load_current {startup -dir [set dir [variant startup_no_load_current startup_pwl]; fill_vector $dir/startup.dat im3 0; fill_vector $dir/startup.dat ir3 0; set dir]}
