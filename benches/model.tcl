@@ -11,17 +11,8 @@ namespace eval model {
     variable boltzmann 1.380649e-23
     variable source_kelvin 290.0
 
-    # Short compression run: available power in dBm and dwell of each level
-    # The first level only has to outlast the coupling networks after the tone starts. The
-    # common-mode loop needs about 0.5 us to settle a later one, so after 0.3 us its two
-    # windows may still differ by up to settle_db (0.03 dB at -10 dBm after 0.35 us,
-    # slow_cold), which is looser than the compression bench's 0.05 dB. The step must stay at
-    # 25 ps, because gear read the -40 dBm gain 0.6 dB low with 50 ps and took no less time.
-    variable levels {-40 0.15e-6 -20 0.3e-6 -15 0.3e-6 -10 0.3e-6}
-    variable record_s 0.1e-6
-    variable tran_step_s 25e-12
-    # KLU, a quarter faster than SPARSE 1.3 in the compression bench with the same level gains
-    variable tran_options "method=gear reltol=1e-4 klu"
+    # The short compression run's levels, dwells and step are in benches/model_compression.spice,
+    # whose records may differ by up to settle_db between their two windows
     variable settle_db 0.1
 
     # Model sample period, and the tone runs through it
@@ -99,102 +90,16 @@ proc model::spiceinit {dir} {
         }
         append text "osdi '$path'\n"
     }
-    write_file [file join $dir .spiceinit] $text
-}
-
-# Deck head: corner, cells, top level and fixture
-proc model::deck_head {settings title gain_level} {
+    # The decks include design/pribal.spice and benches/fixture.spice from the project root
     variable root
-    set text "* $title\n\n"
-    append text ".include [dict get $settings header]\n"
-    append text ".include [dict get $settings netlist]\n"
-    append text ".include [file join $root design pribal.spice]\n"
-    append text ".include [file join $root benches fixture.spice]\n"
-    append text "xdut vdd 0 in ibias outp outn gainlow pribal\n"
-    append text "vsupply supply 0 {vdd}\n"
-    append text "vgain gainlow 0 $gain_level\n"
-}
-
-# Small-signal deck for one gain state, with the noise run in high gain
-proc model::ac_deck {settings state} {
-    set level [expr {$state eq "low" ? "{vdd}" : "0"}]
-    set text [deck_head $settings "Pribal model fit, small signal in $state gain" $level]
-    append text "vsource emf 0 dc 0 ac 1\n"
-    # The ac bench's gmin: at the default 1e-12 the operating point of the circuit with RF3
-    # and RF4 at one hundredth went to NaN at slow_hot (2026-12-24)
-    append text ".options gmin=1e-13\n\n"
-    append text ".control\nset wr_singlescale\nset wr_vecnames\n"
-    if {$state eq "high"} {
-        append text "* Refer the differential output noise to the source\n"
-        append text "noise v(outp,outn) vsource dec 20 100meg 3g\n"
-        append text "setplot noise1\nwrdata $state/noise.dat inoise_spectrum\n\n"
-    }
-
-    # Save only the nodes used, after the noise run, which needs all of them
-    append text "save v(in) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.g4) v(xdut.xcore.g2) i(vpad)\n\n"
-    append text "* Sweep from below the coupling corners\n"
-    append text "ac dec 20 100k 10g\n"
-    append text "let in = v(in)\nlet outp = v(outp)\nlet outn = v(outn)\n"
-    append text "let xp = v(xdut.xp)\nlet xn = v(xdut.xn)\nlet g4 = v(xdut.g4)\nlet g2 = v(xdut.xcore.g2)\n"
-    append text "let pad = v(in)\nlet ipad = i(vpad)\n"
-    append text "wrdata $state/ac.dat in outp outn xp xn pad ipad g4 g2\n"
-    append text ".endc\n.end\n"
+    append text "setcs sourcepath = ( \$sourcepath '$root' )\n"
+    write_file [file join $dir .spiceinit] $text
 }
 
 # Peak source EMF for an available power
 proc model::emf_peak {dbm} {
     variable source_ohm
     expr {sqrt(8.0*$source_ohm*1e-3*pow(10.0, $dbm/10.0))}
-}
-
-# Transient deck: a 900 MHz tone held at each level, then the end of each level written
-proc model::compression_deck {settings} {
-    variable levels
-    variable record_s
-    variable tran_step_s
-    variable tran_options
-    variable reference_hz
-    set text [deck_head $settings "Pribal model fit, short compression run" 0]
-
-    # Hold each level after a 1 ns edge
-    set points {0 0}
-    set time 0.0
-    set ends {}
-    foreach {dbm dwell} $levels {
-        set peak [emf_peak $dbm]
-        lappend points [format %.6g [expr {$time + 1e-9}]] [format %.8g $peak]
-        set time [expr {$time + $dwell}]
-        lappend points [format %.6g $time] [format %.8g $peak]
-        lappend ends $time
-    }
-    append text "vamplitude amplitude 0 pwl([join $points])\n"
-    append text "bsource emf 0 v = sin(2*pi*[format %.6g $reference_hz]*time) * v(amplitude)\n"
-    append text ".options $tran_options\n\n"
-
-    append text ".control\nset wr_singlescale\nset wr_vecnames\n"
-    append text "save v(outp) v(outn) v(emf) v(xdut.xcm)\n"
-    append text [format "tran %.6g %.6g 0 %.6g\n" $tran_step_s $time $tran_step_s]
-    append text "linearize outp outn emf xdut.xcm\nset run = \$curplot\n"
-    append text "let outp = v(outp)\nlet outn = v(outn)\nlet emf = v(emf)\nlet xcm = v(xdut.xcm)\n"
-
-    # Write each level's record
-    set index 0
-    foreach end $ends {
-        set last [expr {round($end/$tran_step_s)}]
-        set first [expr {$last - round($record_s/$tran_step_s)}]
-        append text "\n* Level $index\n"
-        foreach name {time outp outn emf xcm} {
-            append text "let cut_$name = $name\[$first, $last\]\n"
-        }
-        append text "setplot new\n"
-        foreach name {time outp outn emf xcm} {
-            append text "let $name = {\$run}.cut_$name\n"
-        }
-        append text "setscale time\nwrdata compression/level$index.dat outp outn emf xcm\n"
-        append text "setplot \$run\n"
-        incr index
-    }
-    append text ".endc\n.end\n"
 }
 
 # Run one deck and refuse a log with an error in it
@@ -222,34 +127,36 @@ proc model::ngspice {dir deck outputs} {
     }
 }
 
-# Run the three block simulations
+# Run the block simulations from the plain decks model_ac.spice and model_compression.spice,
+# copied into the run folder beside the corner's header and cells
 proc model::simulate {settings} {
-    variable levels
+    variable root
     set dir [dict get $settings dir]
     spiceinit $dir
     foreach folder {high low compression} {
         file delete -force [file join $dir $folder]
         file mkdir [file join $dir $folder]
     }
-
-    write_file [file join $dir high.spice] [ac_deck $settings high]
-    write_file [file join $dir low.spice] [ac_deck $settings low]
-    write_file [file join $dir compression.spice] [compression_deck $settings]
-    set records {}
-    for {set index 0} {$index < [llength $levels]/2} {incr index} {
-        lappend records compression/level$index.dat
+    foreach {key name} {header header.spice netlist cells.spice} {
+        set target [file join $dir $name]
+        if {[file normalize [dict get $settings $key]] ne [file normalize $target]} {
+            file copy -force [dict get $settings $key] $target
+        }
     }
-    write_file [file join $dir compression compression.idx] \
-        [join [lmap record $records {file tail $record}] \n]\n
-
-    foreach {deck outputs} [list \
-            high.spice {high/ac.dat high/noise.dat} \
-            low.spice {low/ac.dat} \
-            compression.spice $records] {
+    foreach {deck outputs} {
+            model_ac.spice {high/noise.dat high/ac.dat low/ac.dat}
+            model_compression.spice {compression/compression.idx}} {
+        file copy -force [file join $root benches $deck] [file join $dir $deck]
         set start [clock milliseconds]
         say "ngspice $deck"
         ngspice $dir $deck $outputs
         say [format "ngspice %s took %.1f s" $deck [expr {([clock milliseconds] - $start)/1000.0}]]
+    }
+    foreach record [split [string trim [read_file [file join $dir compression compression.idx]]] \n] {
+        set path [file join $dir compression $record]
+        if {![file isfile $path] || [file size $path] == 0} {
+            error "model_compression.spice wrote no $record, see [file join $dir model_compression.log]"
+        }
     }
 }
 

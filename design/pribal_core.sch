@@ -67,7 +67,7 @@ N 420 -820 520 -820 {lab=G4}
 C {sg13g2_pr/rppd.sym} 420 -850 2 1 {name=RF4[1:2] w=0.5u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -880 0 0 {name=l4 lab=VBP}
 T {CF4 2 x 86 fF in series with M4's 0.2 pF gate,
-so XP no longer carries that gate; RF4 2 x 8.3 kohm} -150 -1010 0 0 0.3 0.3 {}
+so XP carries about half of that gate; RF4 2 x 8.3 kohm} -150 -1010 0 0 0.3 0.3 {}
 
 N -700 -790 -700 -660 {lab=XP}
 N -700 -660 -560 -660 {lab=XP}

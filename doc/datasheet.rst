@@ -28,7 +28,8 @@ only about half of M4's gate, and RF3 with CF3 (1.1 kohm, 97 fF) puts M3's
 corner near 1 GHz, so M3's feedback grows across the band and lifts OUTP's
 node where its pole takes it away. Both keep the outputs balanced at the
 band edge (design failure note High-gain imbalance against the band edge);
-the DF loop gain is about 0.02 to 0.03. A slow
+the DF loop gain is 0.023 to 0.030 (mean plus three sigma, extracted,
+``signoff run signoff/pribal.toml`` started 2026-12-24 07:43 UTC). A slow
 common-mode loop holds the loads' mean drop at 0.75 of their overdrive, about
 0.37 V, and a start-up path keeps the loads fully on until the bias has
 arrived. NMOS source followers, AC-coupled from the core, drive the mixer.

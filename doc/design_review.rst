@@ -299,5 +299,5 @@ and whatever is still open is on ``signoff/pending``.
    * - 52
      - The 0.45 pF node rule was set for a lower node impedance; at 213 to 240 ohm the node must carry 0.32 to 0.36 pF.
      - breaks gain and noise at 1.4 GHz, or power
-     - M1 and the load units were sized down, the XP wiring thinned (102 fF extracted) and CF4 cut to 2 x 86 fF, which takes about half of M4's gate off XP; XP's driving-point capacitance is 0.49 pF at typ and 1.4 GHz, so the rule stays on ``signoff/pending``.
+     - M1 and the load units were sized down, the XP wiring thinned (102 fF extracted) and CF4 cut to 2 x 86 fF, which takes about half of M4's gate off XP; XP's driving-point capacitance is 0.49 pF at typ and 1.4 GHz (extracted, a current injected at XP, 2026-12-24), so the rule stays on ``signoff/pending``.
      - ``gain`` row at 1.4 GHz; the ac bench's core gain at both edges; ``power`` row

@@ -98,12 +98,14 @@ Model bench
 -----------
 
 The ``model`` bench of ``signoff/pribal.toml`` runs ``benches/model.tcl`` once for each
-corner. It writes its own decks in the run folder around the corner's cells, the top level and
-the bench fixture, and runs ngspice on one thread:
+corner. It copies the plain decks ``benches/model_ac.spice`` and
+``benches/model_compression.spice`` into the run folder beside the corner's header and cells,
+and runs ngspice on one thread:
 
 - an AC sweep from 100 kHz to 10 GHz in high gain (GAINLOW at VSS), with ``.noise`` on the
   differential output referred to the source;
-- the same AC sweep in low gain (GAINLOW at VDD);
+- the same AC sweep in low gain (GAINLOW at VDD), in the same run from the high-gain
+  operating point, as the low-gain ac bench does;
 - a transient with a 900 MHz tone held at -40, -20, -15 and -10 dBm available power, for
   0.15 us at the first level and 0.3 us at the others, with 25 ps steps.
 

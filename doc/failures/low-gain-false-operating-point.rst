@@ -58,3 +58,10 @@ three decks keep the nodeset on VDD and the outputs and take ``noopiter``.
 The low-gain state with a 4.8 ohm input that KLU reached in the ac_low deck
 (note on the sign-off time) has not been analysed against this; it stays
 open.
+
+The model bench's small-signal decks, which had taken the default gmin, went
+to NaN at slow_hot under the planted fault with RF3 and RF4 at one hundredth
+(CI run before 2026-12-24 06:15 UTC), so the fault check could not judge the
+model's band-gain row. They take the ac bench's gmin of 1e-13; with it the
+fault read 7.38 dB at slow_hot on the circuit before the coupling networks were retuned
+(``signoff sim`` on a patched copy, 2026-12-24), and the row failed as it must.

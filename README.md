@@ -163,7 +163,8 @@ each of them.
 
 `make test` ends each sign-off with its verdict. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`.
+listed in `signoff/pending`. `.ci/run` on a clean clone with an empty HOME took 36 min 29 s
+on 8 cores for commit abe2856 (2026-12-24), over the 30 minutes that the specification aims at.
 
 ## Layout of the repository
 
@@ -175,7 +176,7 @@ listed in `signoff/pending`.
 | `model/` | the real-number SystemVerilog model, its testbench and the script of its long records |
 | `layout/` | the Magic Tcl script that draws `pribal_core`, the script that restores its MOS units and its resistors' and capacitors' schematic names in the extracted netlist, and the picture script |
 | `tools/` | `crossings.tcl`, which runs the crossing corners and writes `doc/crossings.rst`, `datasheet_plots.tcl`, which draws the datasheet's curves, and `datasheet_table.tcl`, which writes the results table of the datasheet and of this README |
-| `benches/` | ngspice benches around `pribal`, the shared fixture, `measure.tcl` and `gainstep.tcl`, which turn their data into figures, the model bench `model.tcl`, and the control block's testbenches and their script `control.tcl` |
+| `benches/` | ngspice benches around `pribal`, the shared fixture, `measure.tcl` and `gainstep.tcl`, which turn their data into figures, the model bench `model.tcl` with its plain decks `model_ac.spice` and `model_compression.spice`, and the control block's testbenches and their script `control.tcl` |
 | `tests/` | known-answer cases for every measurement, run by `tests/run.tcl`, `tests/gainstep.tcl` and `tests/model.tcl`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`pribal.toml` for the whole circuit, `pribal_core.toml` for the drawn core), the locked limits and the pending list |
 | `doc/` | the datasheet, the guides to the control block and the model, the design review table, the crossings table, notes on design failures and the pictures in `doc/images/` |
