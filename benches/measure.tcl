@@ -18,6 +18,7 @@ namespace eval measure {
         compression {-freq 900e6 -rs 50.0 -settle 0.05}
         loopgain    {-fmin 1e3 -fmax 1e10}
         cmloop      {-fmin 1e3 -fmax 1e10}
+        coupling    {-fmax 1.4e9}
         startup     {-window 1e-6 -span 50e-9 -rise 0.9 -band 5e-3}
     }
 
@@ -1156,6 +1157,78 @@ proc measure::cmloop {dir args} {
         unity_mhz [expr {$unity/1e6}] \
         loop_gain_dc_db [lindex $levels 0] \
         df_loop_gain_max $df_max
+}
+
+# Find where the phase of a gate over its drive last falls through 45 degrees below fmax
+# RF3 and RF4 return to VBP, which the common-mode loop moves, so below a few tens of MHz
+# the gate follows that path and its phase can wander. Far above the band the outputs
+# fade and the gates follow their wiring instead. The corner is therefore searched from
+# fmax down, with the phase unwrapped from its value there.
+proc measure::phase_corner {data freqs gate drive fmax} {
+    set path [dict get $data path]
+    set what "$path: phase of $gate/$drive"
+    set phases {}
+    foreach f $freqs vdrive [vector $data $drive complex] vgate [vector $data $gate complex] {
+        foreach {name value} [list $drive $vdrive $gate $vgate] {
+            if {[cabs $value] == 0.0} {
+                error [format "%s at %g Hz: %s is zero" $path $f $name]
+            }
+        }
+        lappend phases [cdeg [cdiv $vgate $vdrive]]
+    }
+    set phases [lreverse [unwrap_degrees [lreverse $phases]]]
+
+    # Cut the sweep at fmax
+    set top [interpolate $freqs $phases $fmax]
+    set kept_freqs {}
+    set kept_phases {}
+    foreach f $freqs phase $phases {
+        if {$f < $fmax} {
+            lappend kept_freqs $f
+            lappend kept_phases $phase
+        }
+    }
+    lappend kept_freqs $fmax
+    lappend kept_phases $top
+
+    # Refuse a corner at or above fmax
+    if {$top >= 45.0} {
+        error [format "%s is still %.2f degrees at %g Hz" $what $top $fmax]
+    }
+
+    # Walk down to the crossing and interpolate in log frequency
+    for {set i [expr {[llength $kept_freqs] - 2}]} {$i >= 0} {incr i -1} {
+        set p0 [lindex $kept_phases $i]
+        if {$p0 >= 45.0} {
+            set p1 [lindex $kept_phases $i+1]
+            set f0 [lindex $kept_freqs $i]
+            set f1 [lindex $kept_freqs $i+1]
+            set fraction [expr {($p0 - 45.0)/($p0 - $p1)}]
+            return [expr {exp(log($f0) + $fraction*(log($f1) - log($f0)))}]
+        }
+    }
+    error [format "%s stays under 45 degrees down to %g Hz, so the corner lies at or below the sweep start" \
+        $what [lindex $freqs 0]]
+}
+
+# Measure the high-pass corner of each load's gate
+proc measure::coupling {dir args} {
+    variable print_slack
+    set options [options coupling $args]
+    set fmax [dict get $options -fmax]
+    set data [read_data [file join $dir coupling.dat]]
+    set path [dict get $data path]
+    set freqs [scale $data frequency]
+    require_increasing $freqs $path
+    if {!([lindex $freqs 0] > 0.0)} {
+        error [format "%s: sweep starts at %g Hz, which has no logarithm" $path [lindex $freqs 0]]
+    }
+    if {[lindex $freqs end] < $fmax*(1.0 - $print_slack) || [lindex $freqs 0] >= $fmax} {
+        error [format "%s: data from %g to %g Hz do not reach %g Hz" $path [lindex $freqs 0] [lindex $freqs end] $fmax]
+    }
+    list \
+        corner_m3_mhz [expr {[phase_corner $data $freqs g3 xn $fmax]/1e6}] \
+        corner_m4_mhz [expr {[phase_corner $data $freqs g4 xp $fmax]/1e6}]
 }
 
 # Find the first time a curve reaches a level from below

@@ -345,6 +345,26 @@ proc fill_vector {path name value} {
     write_rows $path $filled
 }
 
+# Turn a complex vector by an angle in the rows whose scale value x meets a condition
+proc turn_vector {path name degrees condition} {
+    set rows [read_rows $path]
+    set column [lsearch -exact [lindex $rows 0] $name]
+    set cosine [expr {cos($degrees*$::pi/180.0)}]
+    set sine [expr {sin($degrees*$::pi/180.0)}]
+    set turned [list [lindex $rows 0]]
+    foreach row [lrange $rows 1 end] {
+        set x [lindex $row 0]
+        if $condition {
+            set re [lindex $row $column]
+            set im [lindex $row $column+1]
+            lset row $column [expr {$re*$cosine - $im*$sine}]
+            lset row $column+1 [expr {$re*$sine + $im*$cosine}]
+        }
+        lappend turned $row
+    }
+    write_rows $path $turned
+}
+
 proc drop_last_field {path} {
     set rows [read_rows $path]
     lset rows end [lrange [lindex $rows end] 0 end-1]
@@ -710,6 +730,11 @@ proc ratio_error {deck analytic} {
 proc low_ratio {deck} {
     lassign [measure::loop_ratio [simulate $deck]] freqs ratios
     lindex $ratios 0 0
+}
+
+# Corner of a high-pass C into R, in MHz
+proc highpass_corner_mhz {r c} {
+    expr {1e-6/(2.0*$::pi*$r*$c)}
 }
 
 # Output noise of the rppd over 4kTR, worst point of the sweep
@@ -1079,6 +1104,35 @@ fails_with cm_df.df_low "*DF loop gain reaches 1.05*" {
     measure::cmloop $dir
 }
 
+# High-pass corners of the load gates
+# The decks read each corner to 1.3 ppm of 1/(2 pi R C). A tolerance of 1e-4 of each corner
+# still catches interpolation in linear frequency, which reads 4e-4 high at dec 40.
+near coupling_apart.corner_m3_mhz 0.005 {[highpass_corner_mhz 1e3 3.1e-12]} {figure coupling coupling_apart corner_m3_mhz}
+near coupling_apart.corner_m4_mhz 0.03 {[highpass_corner_mhz 1e3 0.52e-12]} {figure coupling coupling_apart corner_m4_mhz}
+near coupling_swapped.corner_m3_mhz 0.03 {[highpass_corner_mhz 1e3 0.52e-12]} {figure coupling coupling_swapped corner_m3_mhz}
+near coupling_swapped.corner_m4_mhz 0.005 {[highpass_corner_mhz 1e3 3.1e-12]} {figure coupling coupling_swapped corner_m4_mhz}
+
+# A low-frequency detour and a lag past 0 above 10 GHz leave the corners alone
+near coupling_detour.corner_m3_mhz 0.005 {[highpass_corner_mhz 1e3 3.1e-12]} {
+    set dir [variant coupling_detour coupling_apart]
+    turn_vector $dir/coupling.dat g3 -100.0 {$x > 1e10}
+    turn_vector $dir/coupling.dat g4 -130.0 {$x < 1e7}
+    dict get [measure::coupling $dir] corner_m3_mhz
+}
+near coupling_detour.corner_m4_mhz 0.03 {[highpass_corner_mhz 1e3 0.52e-12]} {
+    dict get [measure::coupling [file join $build_dir coupling_detour]] corner_m4_mhz
+}
+
+# A second fall through 45 degrees above the band leaves the corners alone
+near coupling_high_fall.corner_m4_mhz 0.03 {[highpass_corner_mhz 1e3 0.52e-12]} {
+    set dir [variant coupling_high_fall coupling_apart]
+    turn_vector $dir/coupling.dat g4 80.0 {$x > 1e10 && $x < 2e10}
+    dict get [measure::coupling $dir] corner_m4_mhz
+}
+
+# A lower fmax moves no corner beneath it
+near coupling_apart.corner_m4_mhz_fmax 0.03 {[highpass_corner_mhz 1e3 0.52e-12]} {figure coupling coupling_apart corner_m4_mhz -fmax 5e8}
+
 # Supply ramp
 
 near startup_pwl.quiet_pp_mv 1e-4 6.0 {figure startup startup_pwl quiet_pp_mv}
@@ -1149,6 +1203,7 @@ cli_prints cli.compression {figures compression comp_expand} {compression -dir [
 cli_prints cli.loopgain {figures loopgain loop_2pole -fmin 1e6} {loopgain -dir [simulate loop_2pole] -fmin 1e6}
 cli_prints cli.loopgain_band {figures loopgain loop_2pole -fmin 2e6 -fmax 5e9} {loopgain -dir [simulate loop_2pole] -fmin 2e6 -fmax 5e9}
 cli_prints cli.cmloop {figures cmloop loop_3pole} {cmloop -dir [simulate loop_3pole]}
+cli_prints cli.coupling {figures coupling coupling_apart} {coupling -dir [simulate coupling_apart]}
 cli_prints cli.startup {figures startup startup_pwl -window 0.9537e-6} {startup -window 0.9537e-6 -dir [simulate startup_pwl]}
 set env(SIGNOFF_DIR) [file join $build_dir startup_pwl]
 cli_prints cli.signoff_dir {figures startup startup_pwl} {startup}
@@ -1247,6 +1302,18 @@ cli_fails cmloop.below_unity {cmloop -dir [simulate loop_neg]}
 cli_fails cmloop.df_missing {cmloop -dir [set dir [variant cmloop_no_df cm_df]; file delete $dir/df_i.dat; set dir]}
 cli_fails cmloop.df_band_short {cmloop -dir [set dir [variant cmloop_df_short cm_df]; keep_rows $dir/df_v.dat {$x >= 1e4}; keep_rows $dir/df_i.dat {$x >= 1e4}; set dir]}
 cli_fails cmloop.df_high {cmloop -dir [set dir [variant cmloop_df_high cm_df]; file rename -force $dir/df_high_v.dat $dir/df_v.dat; file rename -force $dir/df_high_i.dat $dir/df_i.dat; set dir]}
+
+# Bad coupling data
+
+cli_fails coupling.missing_file {coupling -dir [file mkdir [file join $build_dir coupling_empty]; file join $build_dir coupling_empty]}
+cli_fails coupling.missing_vector {coupling -dir [set dir [variant coupling_missing_vector coupling_apart]; rename_vector $dir/coupling.dat g4 g5; set dir]}
+cli_fails coupling.real_vector {coupling -dir [set dir [variant coupling_real_vector coupling_apart]; drop_column $dir/coupling.dat 6; set dir]}
+cli_fails coupling.garbled_number {coupling -dir [set dir [variant coupling_garbled coupling_apart]; garble $dir/coupling.dat; set dir]}
+cli_fails coupling.dead_drive {coupling -dir [set dir [variant coupling_dead_drive coupling_apart]; replace_field $dir/coupling.dat 5 3 0; replace_field $dir/coupling.dat 5 4 0; set dir]}
+cli_fails coupling.corner_below_start {coupling -dir [set dir [variant coupling_late_start coupling_apart]; keep_rows $dir/coupling.dat {$x >= 1e8}; set dir]}
+cli_fails coupling.corner_above_fmax {coupling -dir [simulate coupling_apart] -fmax 2e8}
+cli_fails coupling.short_sweep {coupling -dir [set dir [variant coupling_early_end coupling_apart]; keep_rows $dir/coupling.dat {$x <= 1e9}; set dir]}
+cli_fails coupling.foreign_option {coupling -dir [simulate coupling_apart] -z0 50}
 
 # Bad startup data
 
