@@ -6,6 +6,12 @@ xdut vdd 0 in ibias outp outn 0 pribal
 vsupply supply 0 {vdd}
 vsource emf 0 dc 0 ac 1
 
+* Find the operating point as the ac bench does. Without these options one fast_cold run of a
+* trial sizing solved to a false point and read 52 dB (2026-12-25).
+.options gmin=1e-13
+.options noopiter
+.nodeset v(vdd)={vdd} v(outp)=0.55 v(outn)=0.55
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -149,7 +149,7 @@ C {sg13g2_pr/cap_cmim.sym} 1000 -430 0 0 {name=CFG model=cap_cmim w=50u l=50u m=
 C {lab_pin.sym} 1000 -400 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 760 -320 0 0 {name=l16 lab=BR}
 N 760 -320 800 -320 {lab=BR}
-C {sg13g2_pr/rppd.sym} 830 -320 3 1 {name=RFB w=0.5u l=5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 830 -320 3 1 {name=RFB w=0.5u l=2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 860 -320 1000 -320 {lab=VBCS}
 N 1000 -320 1240 -320 {lab=VBCS}
 C {sg13g2_pr/cap_cmim.sym} 1000 -290 0 0 {name=CFB model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
@@ -163,7 +163,7 @@ C {sg13g2_pr/cap_cmim.sym} 1000 -150 0 0 {name=CFF model=cap_cmim w=50u l=50u m=
 C {lab_pin.sym} 1000 -120 0 0 {name=l19 lab=VSS}
 T {RFG, RFF 52 kohm, CFG, CFB,
 CFF 3.75 pF: 0.8 MHz corner
-RFB only 2.6 kohm, because CIN
+RFB only 1.1 kohm, because CIN
 couples the rise of IN into
 VBCS and the CS current must
 arrive with the CG current} 760 -80 0 0 0.3 0.3 {}
@@ -357,7 +357,7 @@ N 900 430 900 460 {lab=SCL}
 C {lab_wire.sym} 900 445 0 1 {name=l50 lab=SCL}
 C {sg13g2_pr/rppd.sym} 900 490 0 0 {name=RCL w=0.5u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 520 0 0 {name=l51 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 460 0 0 {name=MCL l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 460 0 0 {name=MCL l=1u w=11u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 1040 460 0 0 {name=l52 lab=VCL}
 N 1040 460 1060 460 {lab=VCL}
 C {lab_pin.sym} 1100 400 0 0 {name=l53 lab=VDD}
@@ -375,7 +375,7 @@ N 1220 490 1220 520 {lab=VSS}
 C {lab_pin.sym} 1220 520 0 1 {name=l58 lab=VSS}
 T {PCL 1u/1u, 5 uA into MCD 2u/1u
 RCL 8 kohm puts VCL a Vgs over 40 mV
-MCL 8u/1u holds VBP over 40 mV
+MCL 11u/1u holds VBP over 40 mV
 with 20 uA, all the OTA can sink
 MCH 2u/1u keeps VBP a Vgs under
 VCL + |Vtp|, about 1 V} 760 -20 0 0 0.3 0.3 {}

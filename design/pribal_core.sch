@@ -32,42 +32,45 @@ N 560 -850 560 -820 {lab=VDD}
 N 700 -1000 700 -850 {lab=VDD}
 C {lab_pin.sym} 560 -1000 0 0 {name=l1 lab=VDD}
 C {sg13g2_pr/sg13_lv_rf_pmos.sym} -540 -820 0 1 {name=M3[1:2] l=0.3u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1 lvs_model=rfpmos hide_texts=true}
-C {sg13g2_pr/rppd.sym} -700 -820 2 1 {name=R3[1:2] w=2u l=5.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -700 -820 2 1 {name=R3[1:2] w=2u l=6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {M3[1:2] XP load, 2 units of 5u/0.3u
 2 fingers of 2.5 um, a quarter of I1
 0.3 um: quieter per siemens than 0.13 um,
 and a small gate on XN
 Rg 2.4 ohm est., 11 ohm simulated:
 22 ohm per unit
-R3 2 bars of 2u x 5.6u, 360 ohm,
+R3 2 bars of 2u x 6u, 390 ohm,
 carries three quarters of I1} -740 -900 0 1 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_rf_pmos.sym} 540 -820 0 0 {name=M4[1:9] l=0.3u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1 lvs_model=rfpmos hide_texts=true}
-C {sg13g2_pr/rppd.sym} 700 -820 2 1 {name=R4[1:9] w=2u l=5.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {M4[1:9] XN load, 9 units of M3's cell
-4.5 x M3, balances XN against XP
-Rg 0.5 ohm est., 2.4 ohm simulated:
-22 ohm per unit
-R4 9 bars of R3's bar, 80 ohm} 800 -900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_rf_pmos.sym} 540 -820 0 0 {name=M4[1:11] l=0.3u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X rfmode=1 lvs_model=rfpmos hide_texts=true}
+C {sg13g2_pr/rppd.sym} 700 -820 2 1 {name=R4[1:8] w=2u l=6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {M4[1:11] XN load, 11 units of M3's cell
+R4 8 bars of R3's bar, 98 ohm
+XN takes 4 x XP's rppd conductance, under
+n, so XN rolls off with XP at the band edge;
+the wider PMOS keeps VBP up at slow_cold
+Rg 0.4 ohm est., 2 ohm simulated:
+22 ohm per unit} 800 -900 0 0 0.3 0.3 {}
 
 N -520 -820 -420 -820 {lab=G3}
 N -420 -820 -330 -820 {lab=G3}
 C {lab_wire.sym} -470 -820 0 0 {name=l2 lab=G3}
-C {sg13g2_pr/rppd.sym} -420 -850 2 1 {name=RF3 w=0.5u l=2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -420 -850 2 1 {name=RF3 w=0.5u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -420 -880 0 0 {name=l3 lab=VBP}
-C {sg13g2_pr/cap_cmim.sym} -300 -820 1 1 {name=CF3 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-T {RF3 1.1 kohm, CF3 97 fF: with M3's gate a corner
-near 1 GHz that lifts XP toward the band edge} -500 -790 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} -300 -820 1 1 {name=CF3 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+T {RF3 8.3 kohm, CF3 75 fF: with M3's gate
+a corner near 140 MHz, under the band} -500 -790 0 0 0.3 0.3 {}
 N -270 -820 270 -620 {lab=XN}
 N -270 -620 270 -820 {lab=XP}
-C {sg13g2_pr/cap_cmim.sym} 300 -820 3 0 {name=CF4[1:2] model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -820 3 0 {name=CF4[1:2] model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
 N 330 -1100 330 -820 {lab=C4}
 N 380 -1100 380 -820 {lab=G4}
 N 380 -820 420 -820 {lab=G4}
 N 420 -820 520 -820 {lab=G4}
 C {sg13g2_pr/rppd.sym} 420 -850 2 1 {name=RF4[1:2] w=0.5u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -880 0 0 {name=l4 lab=VBP}
-T {CF4 2 x 86 fF in series with M4's 0.2 pF gate,
-so XP carries about half of that gate; RF4 2 x 8.3 kohm} -150 -1010 0 0 0.3 0.3 {}
+T {CF4 2 x 65 fF in series with M4's 0.25 pF gate,
+so XP carries only a third of that gate; RF4 2 x 8.3 kohm,
+a corner near 110 MHz} -150 -1010 0 0 0.3 0.3 {}
 
 N -700 -790 -700 -660 {lab=XP}
 N -700 -660 -560 -660 {lab=XP}
@@ -85,9 +88,9 @@ N 560 -660 640 -660 {lab=XN}
 N 640 -660 700 -660 {lab=XN}
 N 700 -660 1120 -660 {lab=XN}
 N 640 -660 640 -630 {lab=XN}
-C {sg13g2_pr/cap_cmim.sym} 640 -600 0 0 {name=CXN model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 -600 0 0 {name=CXN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 640 -570 0 0 {name=l_cxn lab=VSS}
-T {CXN 0.29 pF, slows XN
+T {CXN 0.6 pF, slows XN
 towards XP's pole; more
 costs gain at slow_hot} 670 -640 0 0 0.25 0.25 {}
 N 1120 -660 1240 -660 {lab=XN}

@@ -145,7 +145,7 @@ N 860 -600 860 -330 {lab=VDD}
 N 860 -330 860 -300 {lab=VDD}
 N 860 -270 860 -230 {lab=FP}
 C {lab_wire.sym} 860 -250 0 0 {name=l21 lab=FP}
-C {sg13g2_pr/rppd.sym} 860 -200 0 0 {name=RFP[1:2] w=4u l=2.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 860 -200 0 0 {name=RFP[1:2] w=4u l=2.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 860 -170 860 -100 {lab=XP}
 N 800 440 800 -300 {lab=GF}
 N 800 -300 820 -300 {lab=GF}
@@ -153,7 +153,7 @@ C {sg13g2_pr/cap_cpara.sym} 820 -70 0 0 {name=CPP model=cparasitic C=10f spicepr
 C {lab_pin.sym} 820 -40 0 0 {name=l22 lab=VSS}
 T {MBP 40u/0.13u, 16 fingers of 2.5 um,
 RBP 4u x 0.5u, 50 ohm: the loop's unit
-MFP[1:2] as MBP with RFP 4u x 2.4u,
+MFP[1:2] as MBP with RFP 4u x 2.8u,
 gate on GF, at VSS in low gain: fixed
 units that hold the gain against
 rectified current.

@@ -3,7 +3,7 @@ Crossings
 
 This file is written by ``tools/crossings.tcl`` (``make crossings``) from
 ``signoff sim benches/crossings.toml ac ac_low noise startup gainstep --corner CORNER --samples 0``,
-run on 2026-12-24 on the schematic. Each crossing
+run on 2026-12-25 on the schematic. Each crossing
 runs once, outside CI. A miss names the specification's row and its limit.
 
 .. list-table::
@@ -31,66 +31,66 @@ runs once, outside CI. A miss names the specification's row and its limit.
      - 1.32
      - -20
      - wcs
-     - 18.403
-     - -9.3558
-     - 0.3421
-     - 3.357
-     - 0.14678
-     - 60.779
-     - 0.33599
-     - 12.385
-     - -11.559
-     - 40.224
-     - 6.834
-     - power 12.5347 mW (at most 12)
+     - 18.056
+     - -9.3385
+     - 0.65323
+     - 3.4346
+     - 0.11459
+     - 60.914
+     - 0.31565
+     - 12.295
+     - -11.571
+     - 39.918
+     - 9.8503
+     - power 12.5297 mW (at most 12)
    * - fast_hot_low
      - ff
      - 1.08
      - 85
      - bcs
-     - 15.378
-     - -8.8776
-     - 0.81727
-     - 4.7128
-     - 0.0014716
-     - 22.94
-     - 0.27803
-     - 12.229
-     - -11.551
+     - 15.463
+     - -8.8146
+     - 0.75198
+     - 4.7238
+     - 0.0011963
+     - 18.26
+     - 0.25294
+     - 12.406
+     - -11.546
      - 18.655
-     - 2.9654
-     - nf 4.7128 dB (at most 4.5)
+     - 4.6486
+     - nf 4.72378 dB (at most 4.5)
    * - fast_wcs
      - ff
      - 1.32
      - -20
      - wcs
-     - 18.435
-     - -8.7416
-     - 0.322
-     - 3.4372
-     - 0.13684
-     - 58.153
-     - 0.387
-     - 13.294
-     - -11.297
-     - 36.587
-     - 9.2561
-     - power 13.6772 mW (at most 12)
+     - 18.056
+     - -8.7056
+     - 0.6834
+     - 3.5044
+     - 0.10616
+     - 49.867
+     - 0.36865
+     - 13.158
+     - -11.312
+     - 36.298
+     - 12.591
+     - power 13.6726 mW (at most 12)
    * - slow_bcs
      - ss
      - 1.08
      - 85
      - bcs
-     - 15.035
-     - -9.2787
-     - 0.8763
-     - 4.729
-     - 0.001367
-     - 24.072
-     - 0.2345
-     - 10.848
-     - -11.497
+     - 15.177
+     - -9.2431
+     - 0.70754
+     - 4.7318
+     - 0.0011174
+     - 22.275
+     - 0.21234
+     - 11.079
+     - -11.484
      - 18.535
-     - 9.9463
-     - nf 4.729 dB (at most 4.5)
+     - 7.231
+     - nf 4.73184 dB (at most 4.5)

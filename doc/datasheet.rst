@@ -6,8 +6,8 @@ Pribal is a wideband inductorless balun low-noise amplifier on IHP SG13G2 at
 50 ohm single-ended antenna path to its input and the RF port of a passive
 mixer to its two outputs. It covers 400 MHz to 1.4 GHz, which holds the 450
 and 900 MHz ISM bands and the 600 MHz and 1.4 GHz WMTS bands, over 1.08 to
-1.32 V and -20 to 85 C. A switched gain step lowers the gain by 11.0 to 12.9 dB (extracted core,
-``signoff run signoff/pribal.toml`` started 2026-12-24 07:43 UTC) when a strong
+1.32 V and -20 to 85 C. A switched gain step lowers the gain by 11.0 to 13.1 dB (extracted core,
+``signoff run signoff/pribal.toml`` started 2026-12-25 01:21 UTC) when a strong
 transmitter is near. The table of electrical characteristics below comes from
 that run and from a schematic run of the shorter benches, both named above the
 table.
@@ -22,14 +22,18 @@ channel noise cancels in their difference. Each output is loaded by rppd
 bars that carry about three quarters of its DC current, beside a small
 triode PMOS whose gate is driven from the opposite output through a
 high-pass RC network (double feedback). This feedback cancels part of the
-load conductance and raises the gain without more headroom. The two networks
-are not scaled copies: CF4 is small (two 86 fF units), so OUTP's node drives
-only about half of M4's gate, and RF3 with CF3 (1.1 kohm, 97 fF) puts M3's
-corner near 1 GHz, so M3's feedback grows across the band and lifts OUTP's
-node where its pole takes it away. Both keep the outputs balanced at the
-band edge (design failure note High-gain imbalance against the band edge);
-the DF loop gain is 0.023 to 0.030 (mean plus three sigma, extracted,
-``signoff run signoff/pribal.toml`` started 2026-12-24 07:43 UTC). A slow
+load conductance and raises the gain without more headroom. Each network
+returns the gate to VBP through an 8.3 kohm bar, and its corner lies well
+under the band: 122 to 161 MHz for M3's network (CF3 75 fF) and 94 to
+124 MHz for M4's (CF4 two 65 fF units), where the phase of the gate over the
+driving output falls to 45 degrees. CF4 is small, so OUTP's node carries
+only about a third of M4's gate. OUTN's node takes four times the rppd
+conductance of OUTP's, under the ratio of the two stages' transconductance,
+and a 0.6 pF shunt, so the two nodes roll off together toward 1.4 GHz
+(design failure note M3's coupling network with its corner inside the band).
+The DF loop gain is 0.031 to 0.051 (mean plus three sigma). These figures are
+from the extracted core, ``signoff run signoff/pribal.toml`` started
+2026-12-25 01:21 UTC. A slow
 common-mode loop holds the loads' mean drop at 0.75 of their overdrive, about
 0.37 V, and a start-up path keeps the loads fully on until the bias has
 arrived. NMOS source followers, AC-coupled from the core, drive the mixer.
@@ -159,9 +163,9 @@ the last change. A change settles within the time given in the table above,
 well inside the dwell, so you can keep using the output while it settles.
 
 Note that in low gain the input compresses near -5 dBm at typ and -3 dBm at
-fast_cold, but near -14 to -15 dBm at the slow corners at 1.08 V, lower than
+fast_cold, but near -14 to -16 dBm at the slow corners at 1.08 V, lower than
 in high gain there (extracted, the table's run). The 900 MHz gain rises by at
-most 0.04 dB before it compresses.
+most 0.003 dB before it compresses.
 
 The block is hardened with the PDK's stock OpenROAD flow on the slow (1.08 V,
 125 C) and fast (1.32 V, -40 C) standard-cell libraries. Its testbench,
@@ -189,7 +193,9 @@ The core (``pribal_core``) is drawn in Magic by ``layout/pribal_core.tcl``:
 158.6 um by 179.5 um, with zero DRC errors and an LVS match. The script places
 every group at written coordinates and joins it with straight wires. The loads
 share one PMOS cell in one row, with M3's two units on the centroid of M4's
-nine, and R3's two bars stand at the ends of R4's nine. The CG and CS devices
+eleven, and R3's two bars stand at the ends of R4's eight, whose centre slot
+is left empty. RF3 and the two RF4 bars are one 16 um bar each, side by side
+over the gate buses. The CG and CS devices
 are interleaved units with dummies, the sink mirror is common-centroid, VGCG
 is decoupled at both ends of the cascode row, and every guard ring is strapped
 to its bus at each unit gap. The bias generator, the followers and the gain
@@ -200,7 +206,7 @@ Noise budget
 
 The noise bench splits F - 1 term by term at 900 MHz and 1.4 GHz, on the
 extracted core as on the schematic. The table holds the extracted core's terms
-(``signoff run signoff/pribal.toml``, started 2026-12-24 07:43 UTC).
+(``signoff run signoff/pribal.toml``, started 2026-12-25 01:21 UTC).
 
 .. list-table::
    :header-rows: 1
@@ -211,57 +217,58 @@ extracted core as on the schematic. The table holds the extracted core's terms
      - slow_hot, 900 MHz
      - slow_hot, 1.4 GHz
    * - XP load, M3 and R3
-     - 0.32
      - 0.30
-     - 0.35
+     - 0.30
+     - 0.33
      - 0.33
    * - XN load, M4 and R4
-     - 0.09
+     - 0.10
      - 0.11
-     - 0.11
+     - 0.12
      - 0.13
    * - CS channel, gate and substrate
-     - 0.25
+     - 0.27
      - 0.28
-     - 0.31
-     - 0.35
+     - 0.32
+     - 0.34
    * - Sink M6 and R6
      - 0.36
      - 0.36
      - 0.37
      - 0.37
    * - Followers and their sinks
-     - 0.18
-     - 0.29
-     - 0.25
-     - 0.42
+     - 0.17
+     - 0.30
+     - 0.23
+     - 0.45
    * - CG residue, cascode and the rest
-     - 0.10
-     - 0.09
+     - 0.08
      - 0.11
      - 0.11
+     - 0.15
 
 The sink and the followers at the band edge are the terms furthest over
-Pribal architecture's budget. The noise figure is 3.88 dB at typ and 4.36 dB
-at slow_hot, 0.14 dB under the limit there.
+Pribal architecture's budget. The noise figure is 3.91 dB at typ and 4.43 dB
+at slow_hot, 0.07 dB under the limit there. On the schematic view it reads
+4.52 dB at slow_hot, over the limit (the table's schematic run).
 
 Known limitations
 -----------------
 
 - The imbalance between the outputs meets the 1.5 dB limit with little
-  margin: mean plus three sigma of 30 samples reads 1.14 to 1.44 dB over the
-  corners (the table's run), over the 1.0 dB that the work aims at. With 200
-  samples it reads 1.03 dB at typ (mean 0.47 dB, sigma 0.19 dB) and 1.10 dB
-  at fast_cold (mean 0.48 dB, sigma 0.21 dB), extracted core, from ``signoff
-  sim signoff/pribal.toml ac --corner typ,fast_cold --samples 200 -j 3``
-  (started 2026-12-24 07:41 UTC, outside CI). The design failure note
-  High-gain imbalance against the band edge gives the coupling networks
-  that balance the band edge. In low gain the imbalance reaches 1.47 dB at
-  slow_cold.
-- The low-gain P1dB misses the project's -13 dBm at slow_hot (-13.67 dBm)
-  and slow_cold (-15.13 dBm). At those corners the sweep's -6 dBm level is
-  already 1.6 dB down, so the figure is read between its -25 and -6 dBm
-  levels.
+  margin at fast_cold: mean plus three sigma of 30 samples reads 1.07 to
+  1.31 dB over the corners (the table's run), over the 1.0 dB that the work
+  aims at. With 200 samples it reads 0.96 dB at typ, 1.17 dB at slow_hot and
+  at slow_cold, and 1.44 dB at fast_cold (mean 0.68 dB, sigma 0.25 dB),
+  extracted core, from ``signoff sim signoff/pribal.toml ac --samples 200 -j 8``
+  (started 2026-12-25 02:07 UTC, outside CI). The schematic view reads
+  1.77 dB at fast_cold with 30 samples.
+- The noise figure at slow_hot is 0.07 dB under its limit on the extracted
+  core and 0.02 dB over it on the schematic view (the table's runs).
+- The low-gain P1dB misses the project's -13 dBm at slow_hot (-14.12 dBm)
+  and slow_cold (-15.63 dBm). At those corners the sweep's -6 dBm level is
+  already 1.7 to 2.0 dB down, so the figure is read between its -25 and
+  -6 dBm levels.
 - The low-gain compression sweep's first operating point had landed on a
   false solution of the solver (VDD near 1 mV, with currents no device can
   carry) at typ and slow_hot; the deck now starts the search with VDD at the
@@ -270,12 +277,15 @@ Known limitations
   A low-gain state with a 4.8 ohm input that KLU once reached in the
   low-gain AC deck has not been analysed; whether power-up or a gain change
   can reach it is open.
-- The crossings outside CI (``make crossings``, schematic, 2026-12-24) miss
+- The crossings outside CI (``make crossings``, schematic, 2026-12-25) miss
   the power row at 1.32 V and -20 C (12.5 and 13.7 mW) and the noise figure
-  at 1.08 V and 85 C (4.71 and 4.73 dB); the start-up relaxation reads 61 and
-  58 mV at 1.32 V and -20 C against the project's 50 mV.
-- At slow_hot XCM sits 30 mV under its reference, because the VBP clamp
-  holds VBP above the value the loads want there.
+  at 1.08 V and 85 C (4.72 and 4.73 dB). The start-up relaxation reads 61 mV
+  with slow devices at 1.32 V and -20 C against the project's 50 mV, and the
+  gain-step glitch reads 12.6 mV with fast devices and wcs passives there
+  against the project's 10 mV.
+- At the slow corners the VBP clamp holds VBP above the value the loads want,
+  so the common-mode loop's DC gain is 0.2 dB at slow_hot and 3.0 dB at
+  slow_cold, and VBP sits 3 mV over its 0.15 V row at slow_cold.
 - The stretch rows (3.5 dB noise figure at typ, -10 dB S11 at the worst
   corner) are missed.
 - The bias generator, the followers and the gain step have no layout yet, and

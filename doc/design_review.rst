@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn (rows 1 to 10), and the
 first circuit and the revised plan were reviewed again (rows 11 to 27). Rows 28
 to 35 were met while the circuit, the gain step and its benches were built.
 Rows 36 to 52 come from the review of the second circuit, its layout, model
-and benches, and are worked in the third circuit. Each
+and benches, and are worked in the third circuit. Row 53 was found in the
+third circuit. Each
 row is a failing case, what it would break, what the design does about it,
 and where this project checks it. The rows of the specification named here
 run in CI through ``signoff/pribal.toml`` and ``signoff/pribal_core.toml``,
@@ -219,7 +220,7 @@ and whatever is still open is on ``signoff/pending``.
    * - 36
      - A noise current at XP reaches the output exactly as one at IN does, so each load adds Rs times its noise conductance to F - 1 whatever the double feedback does. The second circuit's loads took 1.49 of F - 1 and read 5.82 dB at typ.
      - breaks the noise figure at every corner
-     - The loads are rebuilt: rppd carries about three quarters of each node's current (R3 2 and R4 9 bars of 2u x 5.6u), a small 0.3 um PMOS (2 and 9 units of 5u) keeps the rest, and the tracking reference puts the drop at 0.75 of the loads' overdrive (about 0.37 V). The load terms fell from 1.49 to about 0.45 of F - 1 at typ.
+     - The loads are rebuilt: rppd carries about three quarters of each node's current (R3 2 and R4 8 bars of 2u x 6u), a small 0.3 um PMOS (2 and 11 units of 5u) keeps the rest, and the tracking reference puts the drop at 0.75 of the loads' overdrive (about 0.37 V). The load terms fell from 1.49 to about 0.45 of F - 1 at typ.
      - ``nf`` row; the noise bench's ``excess_load_m3_900m`` to ``excess_load_m4_1g4`` terms
    * - 37
      - At 400 MHz the 0.13 um load's flicker noise still counts, and a 0.3 um load is 13 to 20 percent quieter per siemens in band.
@@ -264,7 +265,7 @@ and whatever is still open is on ``signoff/pending``.
    * - 45
      - Thirty mismatch samples carry about 0.3 dB of sampling error on the imbalance's mean plus three sigma, so the verdict rode on the draw.
      - a verdict by chance
-     - CF4 is cut to two 86 fF units, so XP no longer carries M4's 0.2 pF gate, and RF3 with CF3 (1.1 kohm, 97 fF) put M3's corner near 1 GHz, which lifts XP at the band edge; the slope across the band fell from 1.5 to about 0.5 dB. Mean plus three sigma reads 1.14 to 1.44 dB with 30 samples (signoff run started 2026-12-24 07:43 UTC) and 1.03 dB at typ and 1.10 dB at fast_cold with 200 (started 07:41 UTC), so the 30-sample verdict agrees with the 200-sample one within its sampling error. The 1.0 dB aim is listed in ``signoff/pending``.
+     - CF4 is cut to two 65 fF units, so XP carries only about a third of M4's gate, and the loads balance the band edge (row 53). Mean plus three sigma reads 1.07 to 1.31 dB with 30 samples (signoff run started 2026-12-25 01:21 UTC) and 0.96 to 1.44 dB with 200 (started 02:07 UTC), so the 30-sample verdict agrees with the 200-sample one within its sampling error; fast_cold reads 0.19 dB higher with 200. The 1.0 dB aim is listed in ``signoff/pending``.
      - ``imbalance`` row; the 200-sample record in the datasheet
    * - 46
      - The layout script held a row placer, a track router, an order generator and a clearance search, R4's centroid sat off the axis, M3 and M4 used different cells, VGCG was decoupled on one side and the rings were tied at two corners.
@@ -284,7 +285,7 @@ and whatever is still open is on ``signoff/pending``.
    * - 49
      - A fixed 0.45 V drop would rail VBP at both slow corners with wcs rppd.
      - breaks the common-mode loop at the slow corners
-     - The reference holds the drop at 0.75 of the loads' overdrive (0.5 um and 0.3 um divider RT and RB, MR at the loads' length), so the drop is about 0.37 V at every corner and VBP stays at 0.16 V or more at slow_cold.
+     - The reference holds the drop at 0.75 of the loads' overdrive (0.5 um and 0.3 um divider RT and RB, MR at the loads' length), so the drop is about 0.37 V at every corner and VBP stays at 0.15 V or more at slow_cold.
      - start-up bench's ``vbp_v`` and load ratios at every corner; ``cm_loop`` row
    * - 50
      - At the reachable drop the loads still cost 0.6 to 0.7 of F - 1, and the budget did not close at slow_hot.
@@ -294,10 +295,15 @@ and whatever is still open is on ``signoff/pending``.
    * - 51
      - With rppd carrying most of each load, the gain step's branches must carry two thirds of the current, and rail-driven switches would rail VBP at slow_hot and turn the main PMOS off at fast_cold.
      - breaks the gain step
-     - In low gain, branch units whose gates a sequencer joins to VBP let the loop set the branch current, beside fixed units on a slow RC that hold the gain under rectified current, three units on XP and nine on XN. The step is 11.2 to 13.5 dB.
+     - In low gain, branch units whose gates a sequencer joins to VBP let the loop set the branch current, beside fixed units on a slow RC that hold the gain under rectified current, three units on XP and nine on XN. The step is 11.0 to 13.1 dB (signoff run started 2026-12-25 01:21 UTC).
      - the project's gain-step rows; the gainstep bench's settling
    * - 52
      - The 0.45 pF node rule was set for a lower node impedance; at 213 to 240 ohm the node must carry 0.32 to 0.36 pF.
      - breaks gain and noise at 1.4 GHz, or power
-     - M1 and the load units were sized down, the XP wiring thinned (102 fF extracted) and CF4 cut to 2 x 86 fF, which takes about half of M4's gate off XP; XP's driving-point capacitance is 0.49 pF at typ and 1.4 GHz (extracted, a current injected at XP, 2026-12-24), so the rule stays on ``signoff/pending``.
+     - M1 and the load units were sized down, the XP wiring thinned (102 fF extracted) and CF4 cut to 2 x 65 fF, which takes about two thirds of M4's gate off XP; XP's driving-point capacitance is 0.49 pF at typ and 1.4 GHz (extracted, a current injected at XP, 2026-12-25), so the rule stays on ``signoff/pending``.
      - ``gain`` row at 1.4 GHz; the ac bench's core gain at both edges; ``power`` row
+   * - 53
+     - M3's coupling network had its corner inside the band (677 to 896 MHz).
+     - departs from the technique
+     - RF3 is a 16 um bar, corner 122 to 161 MHz; the loads balance the band edge.
+     - ``coupling_corner_m3`` and ``coupling_corner_m4`` rows

@@ -1,8 +1,8 @@
 # Pribal core layout
 
 # Size the XN shunt here, it may still change
-set cxn_w 14
-set cxn_l 14
+set cxn_w 20
+set cxn_l 20
 
 # Set the width of the feedback bars
 set rf_w 0.5
@@ -151,17 +151,16 @@ set cg [device sg13_lv_nmos w 4 l 0.13 nf 16 guard 0 conn_gates 1 viagate 0 vias
 set sink [device sg13_lv_nmos w 4 l 0.5 nf 9 guard 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0]
 set reference [device sg13_lv_nmos w 4 l 0.5 nf 3 guard 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0]
 set load [device sg13_lv_pmos w 2.5 l 0.3 nf 2 guard 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0]
-set load_bar [resistor 2 5.6]
+set load_bar [resistor 2 6]
 set r6_bar [resistor 2 2.4]
 set r5_bar [resistor 2 7.2]
 set feedback_bar [resistor $rf_w 16]
-set rf3_bar [resistor $rf_w 2]
 set rcs_bar [resistor 0.5 10]
 set rg6_bar [resistor 0.5 40]
 set rcm_bar [resistor 0.5 96]
 set mim [device cap_cmim w 30 l 30]
-set mim_cf3 [device cap_cmim w 8 l 8]
-set mim_cf4 [device cap_cmim w 7.5 l 7.5]
+set mim_cf3 [device cap_cmim w 7 l 7]
+set mim_cf4 [device cap_cmim w 6.5 l 6.5]
 set mim_half [device cap_cmim w 30 l 15]
 set mim_cxn [device cap_cmim w $cxn_w l $cxn_l]
 
@@ -201,23 +200,23 @@ hwire m2 11.1 -24.8 24.8
 
 # Draw the triode loads, M3 and M4 from one unit, M3 on the top gate line. Each unit drops
 # 0.6 um outwards, clear of the ring straps and of the feedback bar drops over the centre.
-set x -15.6
+set x -18.0
 set straps {}
-foreach kind {D M4 M4 M3 M4 M4 M4 M4 M4 M3 M4 M4 D} {
+foreach kind {D M4 M4 M4 M3 M4 M4 M4 M4 M4 M3 M4 M4 M4 D} {
     set xu [expr {$x + 1.2}]
     set drops [expr {$xu < -0.1 ? -0.6 : $xu > 0.1 ? 0.6 : "-0.6 0.6"}]
     switch $kind {
-        D  { dummy $load $xu 31.0 2 0.68 1.25 [expr {$xu < 0 ? -16.15 : 16.15}] }
+        D  { dummy $load $xu 31.0 2 0.68 1.25 [expr {$xu < 0 ? -18.55 : 18.55}] }
         M3 { mos $load $xu 31.0 2 0.68 1.25 1 $drops 35.1 28.5 }
         M4 { mos $load $xu 31.0 2 0.68 1.25 -1 $drops 39.9 28.5 }
     }
     set x [expr {$x + 2.4}]
     lappend straps $x
 }
-ring ntap -16.15 28.5 16.15 33.5 [lrange $straps 0 end-1]
+ring ntap -18.55 28.5 18.55 33.5 [lrange $straps 0 end-1]
 
 # Cross the gate lines out of the load ring and up to their buses
-foreach {line x bus} {29.45 16.95 36.7  32.55 17.75 38.3} {
+foreach {line x bus} {29.45 19.35 36.7  32.55 20.15 38.3} {
     hwire m2 $line [expr {-$x - 0.2}] [expr {$x + 0.2}]
     foreach side {-1 1} { drop [expr {$side * $x}] $line $bus }
 }
@@ -248,23 +247,24 @@ foreach {name x} {R6 -11.1 R6 -7.4 R6 -3.7 R5 0 R6 3.7 R6 7.4 R6 11.1} {
     drop $x [expr {$yb - $half}] -102.5
 }
 
-# Stand the load bars between the output buses and VDD, R3 split across both ends. The
-# lower drops move 0.3 um outwards, which puts those at 7.2 um on the cascode drain vias.
-foreach {name x} {R3 -18.0 R4 -14.4 R4 -10.8 R4 -7.2 R4 -3.6 R4 0 R4 3.6 R4 7.2 R4 10.8 R4 14.4 R3 18.0} {
-    cell_at $load_bar $x 23.34
-    drop [expr {$x < 0 ? $x - 0.3 : $x > 0 ? $x + 0.3 : 0}] 20.3 [expr {$name eq "R3" ? 20.1 : 18.5}]
-    drop $x 26.38 28.5
+# Stand the load bars between the output buses and VDD, R3 split across both ends and the
+# centre slot left empty. The lower drops move 0.3 um outwards, which puts those at 7.2 um
+# on the cascode drain vias.
+foreach {name x} {R3 -18.0 R4 -14.4 R4 -10.8 R4 -7.2 R4 -3.6 R4 3.6 R4 7.2 R4 10.8 R4 14.4 R3 18.0} {
+    cell_at $load_bar $x 23.54
+    drop [expr {$x < 0 ? $x - 0.3 : $x + 0.3}] 20.3 [expr {$name eq "R3" ? 20.1 : 18.5}]
+    drop $x 26.78 28.5
 }
 
 # Stand the feedback bars between the gate buses and VBP, RF3 in the middle. The bars and
 # their bus stubs are spaced by the bar width, so that the rf_scale fault's 50 um bars fit.
-# Each bar's lower contact sits at 41.5; RF3 is short, so Metal3 carries its top to VBP.
+# Each bar's lower contact sits at 41.5.
 set rf_pitch [expr {$rf_w + 1.5}]
 foreach {name x} [list RF4 [expr {-$rf_pitch}] RF3 0 RF4 $rf_pitch] {
-    lassign [expr {$name eq "RF3" ? "38.3 $rf3_bar 1.0" : "36.7 $feedback_bar 8.0"}] bus bar half
-    cell_at $bar $x [expr {41.74 + $half}]
+    set bus [expr {$name eq "RF3" ? 38.3 : 36.7}]
+    cell_at $feedback_bar $x 49.74
     drop $x 41.5 $bus
-    drop $x [expr {41.98 + 2 * $half}] 59.5
+    drop $x 57.98 59.5
     hwire m4 $bus 0 $x 0.8
     hwire m4 59.5 0 $x 0.8
 }
@@ -315,8 +315,9 @@ foreach side {-1 1} {
     foreach y {9.9 16.9} { via 4 [expr {$side * 68.5}] $y }
 }
 
-# Place the XN shunt right of the loads, its top plate on the XN spine
-cell_at $mim_cxn [expr {27.6 + $cxn_w / 2.0}] [expr {27.6 + $cxn_l / 2.0}]
+# Place the XN shunt right of the loads, its top plate on the XN spine and its bottom plate
+# 0.7 um clear of CF4's Metal5 tap
+cell_at $mim_cxn [expr {27.8 + $cxn_w / 2.0}] [expr {27.6 + $cxn_l / 2.0}]
 rect m6 25.18 28.0 28.3 31.0
 via 5 26.0 29.5
 vwire m5 26.0 28.3 29.5 0.82
@@ -336,12 +337,12 @@ foreach y {-102.5 -88.5 -81.5} { via 4 75.7 $y }
 
 # Place the coupling capacitors, CF3 in the middle, each bottom plate's lower edge at 64.5
 # and its top plate tapped from the centre; CF4's taps stay left of the XN shunt's plate
-cell_at $mim_cf3 0 69.1
-top_tab 0 69.1 63.0 39.9
+cell_at $mim_cf3 0 68.6
+top_tab 0 68.6 63.0 39.9
 foreach x {-3.6 3.6} { bottom_tab $x 65.0 38.3 }
 foreach side {-1 1} {
-    cell_at $mim_cf4 [expr {$side * 28.5}] 68.85
-    top_tab [expr {$side * 26.0}] 68.85 63.0 35.1
+    cell_at $mim_cf4 [expr {$side * 28.5}] 68.35
+    top_tab [expr {$side * 26.0}] 68.35 63.0 35.1
     bottom_tab [expr {$side * 30.9}] 65.0 61.1
 }
 
@@ -369,7 +370,7 @@ foreach {net y x1 x2 width} {
     XN      18.5  24.3  79.3 0.3
     XP      20.1 -32.1  32.1 0.8
     XP      20.1 -79.3 -32.1 0.3
-    VDD     28.5 -18.4  18.4 1.0
+    VDD     28.5 -18.8  18.8 1.0
     XP      35.1 -32.1  32.1 0.8
     G4      36.7 -22.8  22.8 0.8
     G3      38.3 -22.8  22.8 0.8

@@ -112,3 +112,8 @@ the specification's 1.5 dB. The 1.0 dB that the work aims at is not reached:
 the spread between the corners (about 0.45 dB at 400 MHz) and sigma (0.19 to
 0.25 dB) now set the figure, and the row stays listed against that aim in
 ``signoff/pending``.
+
+The in-band corner on M3's network has since been withdrawn, because the
+specification puts both corners well below 400 MHz. The loads now give the
+balance at the band edge (note on M3's coupling network with its corner
+inside the band).

@@ -20,3 +20,7 @@ largest window swing is 23 to 40 mV at the four corners (scratch
 transients of the final sizing, 2026-12-24). The VBCS filter's own corner
 is 16 MHz, still 25 times under the band, and its noise at VBCS is shunted
 by CFB and CIN.
+
+RFB has since fallen to 1.1 kohm, which keeps the CS current in step with the
+CG current under the load change described in the note on M3's coupling
+network.
