@@ -101,6 +101,11 @@ Operating conditions
      - 50 ohm, DC-blocked
    * - Load at each output
      - mixer RF port: 100 ohm in series with 0.25 pF, plus 50 fF
+   * - ESD protection at IN
+     - the kit's diodevdd_2kv and diodevss_2kv. The S11 and noise figures
+       include this pair. With the 4 kV pair S11 reaches the -8 dB limit at
+       slow_hot: -8.08 dB with each finger of M1, M7 and M2 as its own device
+       (ac bench, 2026-12-25, outside CI)
    * - Control clock
      - 32 MHz
    * - Settling after power-up
@@ -114,6 +119,15 @@ Electrical characteristics
 --------------------------
 
 .. include:: datasheet_results.rst
+
+The S11 figures are simulated with the kit's RF gate resistance of 40 ohm on
+each schematic unit, 13 ohm on M1 against its 1.5 ohm estimate, which improves
+the match at the band edge. They are optimistic: with gate resistance at the
+schematic's estimates S11 comes close to the -8 dB limit at slow_hot. With
+each finger of M1, M7 and M2 as its own device (0.8 ohm on M1), the extracted
+core reads -8.61 dB at typ, -8.30 dB at slow_hot, -8.79 dB at slow_cold and
+-8.97 dB at fast_cold in high gain, and -10.80 to -11.14 dB in low gain (ac
+bench, 2026-12-25, outside CI).
 
 Typical curves
 --------------
@@ -137,7 +151,11 @@ at 290 K.
 .. image:: images/s11.png
    :width: 560
 
-S11 at the pad, with the ESD pair inside the port.
+S11 at the pad, with the kit's diodevdd_2kv and diodevss_2kv pair inside the
+port. The S11 figures are simulated with the kit's RF gate resistance of 40 ohm
+on each schematic unit, 13 ohm on M1 against its 1.5 ohm estimate, which
+improves the match at the band edge. They are optimistic: with gate resistance
+at the schematic's estimates S11 comes close to the -8 dB limit at slow_hot.
 
 .. image:: images/gain_step.png
    :width: 560
@@ -279,7 +297,12 @@ Known limitations
   can reach it is open.
 - The crossings outside CI (``make crossings``, schematic, 2026-12-25) miss
   the power row at 1.32 V and -20 C (12.5 and 13.7 mW) and the noise figure
-  at 1.08 V and 85 C (4.72 and 4.73 dB). The start-up relaxation reads 61 mV
+  at 1.08 V and 85 C (4.72 and 4.73 dB), and it also fails at 1.32 V and 85 C
+  with fast devices and bcs passives, and the extracted gain fails 15 dB at
+  ss with bcs passives, 1.08 V and 85 C. On the extracted core those two
+  cases read 4.52 dB and 14.96 dB, and 4.48 dB and 15.06 dB with each finger
+  of M1, M7 and M2 as its own device (``signoff sim`` on a copy of
+  ``benches/crossings.toml`` with the extracted core, 2026-12-25, outside CI). The start-up relaxation reads 61 mV
   with slow devices at 1.32 V and -20 C against the project's 50 mV, and the
   gain-step glitch reads 12.6 mV with fast devices and wcs passives there
   against the project's 10 mV.

@@ -107,12 +107,20 @@ Extracted: signoff run signoff/pribal.toml -j 6, started 2026-12-25 01:21 UTC. S
 | Routing and DRC violations of the routed control block | at most 0 | 0 |  |  |  | met |
 <!-- end of the generated table -->
 
+The S11 figures are simulated with the kit's RF gate resistance of 40 ohm on each
+schematic unit, 13 ohm on M1 against its 1.5 ohm estimate, which improves the match at
+the band edge. They are optimistic: with gate resistance at the schematic's estimates
+S11 comes close to the -8 dB limit at slow_hot. With each finger of M1, M7 and M2 as its
+own device (0.8 ohm on M1), the extracted core reads -8.61 dB at typ, -8.30 dB at
+slow_hot, -8.79 dB at slow_cold and -8.97 dB at fast_cold in high gain, and -10.80 to
+-11.14 dB in low gain (ac bench, 2026-12-25, outside CI).
+
 The third circuit with both coupling networks' corners under the band, extracted core
 (`signoff run signoff/pribal.toml`, started 2026-12-25 01:21 UTC), reads a noise figure
 of 3.91 dB at typ, 4.43 dB at slow_hot, 3.39 dB at slow_cold and 3.54 dB at fast_cold,
-a lowest in-band gain of 15.50 to 17.38 dB, S11 of -9.21 dB or better and 11.3 mW at
-typ. The high-pass corners of the networks that drive M3's and M4's gates lie at 122
-to 161 MHz and 94 to 124 MHz. The imbalance between the outputs reads mean plus three
+a lowest in-band gain of 15.50 to 17.38 dB, S11 of -9.21 dB or better with that gate
+resistance (optimistic, see the datasheet) and 11.3 mW at typ. The high-pass corners of
+the networks that drive M3's and M4's gates lie at 122 to 161 MHz and 94 to 124 MHz. The imbalance between the outputs reads mean plus three
 sigma of 1.07 to 1.31 dB (30 samples) against its 1.5 dB, and 0.96 to 1.44 dB with
 200 samples (`signoff sim signoff/pribal.toml ac --samples 200 -j 8`, started
 2026-12-25 02:07 UTC, outside CI); the loads give the balance at the band edge (see
@@ -125,7 +133,9 @@ reason, in `signoff/pending`, which CI prints.
 The crossings outside CI are in `doc/crossings.rst` (third circuit on the schematic,
 `make crossings` of 2026-12-25): the power row misses at 1.32 V and -20 C (12.5 mW
 with slow devices, 13.7 mW with fast ones) and the noise figure at 1.08 V and 85 C (4.72
-and 4.73 dB); at 1.32 V and -20 C the start-up relaxation reads 61 mV with slow devices
+and 4.73 dB), and it also fails at 1.32 V and 85 C with fast devices and bcs passives,
+and the extracted gain fails 15 dB at ss with bcs passives, 1.08 V and 85 C (see the
+datasheet's Known limitations); at 1.32 V and -20 C the start-up relaxation reads 61 mV with slow devices
 against the project's 50 mV, and the gain-step glitch 12.6 mV with fast devices and wcs
 passives against the project's 10 mV; each is on `signoff/pending`. The design review is in `doc/design_review.rst`, and each design
 failure has a note in `doc/failures/`.
