@@ -23,8 +23,8 @@ vgain gainlow 0 0
 vsource emf 0 dc 0
 
 * Find the operating point as the ac bench does. Without these options the fast_cold run of
-* the circuit with the low coupling corners solved to VDD at 1.95 V and VGCG at 4e13 V, a
-* false Newton convergence (2026-12-25).
+* a trial sizing solved to VDD at 1.95 V and VGCG at 4e13 V, a false Newton convergence
+* (2026-12-25).
 .options gmin=1e-13
 .options noopiter
 .nodeset v(vdd)={vdd} v(outp)=0.55 v(outn)=0.55

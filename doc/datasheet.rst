@@ -104,8 +104,8 @@ Operating conditions
    * - ESD protection at IN
      - the kit's diodevdd_2kv and diodevss_2kv. The S11 and noise figures
        include this pair. With the 4 kV pair S11 reaches the -8 dB limit at
-       slow_hot: -8.08 dB with each finger of M1, M7 and M2 as its own device
-       (ac bench, 2026-12-25, outside CI)
+       slow_hot: -8.08 dB on the extracted core with each finger of M1, M7
+       and M2 as its own device (ac bench, 2026-12-25, outside CI)
    * - Control clock
      - 32 MHz
    * - Settling after power-up
@@ -280,7 +280,7 @@ Known limitations
   at slow_cold, and 1.44 dB at fast_cold (mean 0.68 dB, sigma 0.25 dB),
   extracted core, from ``signoff sim signoff/pribal.toml ac --samples 200 -j 8``
   (started 2026-12-25 02:07 UTC, outside CI). The schematic view reads
-  1.77 dB at fast_cold with 30 samples.
+  1.77 dB at fast_cold with 30 samples (the table's schematic run).
 - The noise figure at slow_hot is 0.07 dB under its limit on the extracted
   core and 0.02 dB over it on the schematic view (the table's runs).
 - The low-gain P1dB misses the project's -13 dBm at slow_hot (-14.12 dBm)
@@ -307,8 +307,10 @@ Known limitations
   gain-step glitch reads 12.6 mV with fast devices and wcs passives there
   against the project's 10 mV.
 - At the slow corners the VBP clamp holds VBP above the value the loads want,
-  so the common-mode loop's DC gain is 0.2 dB at slow_hot and 3.0 dB at
-  slow_cold, and VBP sits 3 mV over its 0.15 V row at slow_cold.
+  so XCM sits 50 mV under its reference at slow_hot and 35 mV at slow_cold,
+  the common-mode loop's DC gain is 0.2 dB at slow_hot and 3.0 dB at
+  slow_cold, and VBP sits 3 mV over its 0.15 V row at slow_cold (extracted,
+  the table's run).
 - The stretch rows (3.5 dB noise figure at typ, -10 dB S11 at the worst
   corner) are missed.
 - The bias generator, the followers and the gain step have no layout yet, and

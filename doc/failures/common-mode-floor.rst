@@ -20,5 +20,6 @@ over, so it stays as drawn until the gain-step bench has been run with a
 lower floor. The row is on ``signoff/pending``.
 
 With the longer load bars of the note on M3's coupling network, MCL is 11u
-wide, which holds VBP at slow_cold at 0.153 V, and the loop's DC gain at
-slow_hot has fallen to 0.2 dB (signoff run started 2026-12-25 01:21 UTC).
+wide, which holds VBP at slow_cold at 0.153 V. XCM now sits 50 mV under REF
+at slow_hot and 35 mV at slow_cold, and the loop's DC gain at slow_hot has
+fallen to 0.2 dB (extracted, signoff run started 2026-12-25 01:21 UTC).
