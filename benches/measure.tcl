@@ -34,7 +34,8 @@ namespace eval measure {
     # the parts list names the noise parts that the row takes (* for all).
     # The first row to match a part takes it, and other takes what is left.
     # Every pattern must match a device, unless the row says optional. The passives are
-    # optional so that the budget still reads a core that has none on a row. The extracted
+    # optional so that the budget still reads a core that has none on a row, and the gate
+    # resistors are in the extracted core only. The extracted
     # core names its passives after the schematic (layout/restore_rfmode.tcl), and a core
     # device that keeps Magic's name is refused, so every term means the same in both views.
     variable noise_terms {
@@ -44,6 +45,7 @@ namespace eval measure {
         {load_m4      xcore.xr4*   *                           optional}
         {cs_channel   xcore.xm2*   {idid ididedge igig flicker}}
         {cs_gate      xcore.xm2*   rgate}
+        {cs_gate      xcore.rgm2   *                           optional}
         {cs_substrate xcore.xm2*   {rbulk rwell}}
         {sink         xcore.xm6*   *}
         {sink         xcore.xm5*   *}
@@ -51,7 +53,9 @@ namespace eval measure {
         {sink         xcore.xr5*   *                           optional}
         {sink         xcore.xc6*   *                           optional}
         {cg_residue   xcore.xm1*   *}
+        {cg_residue   xcore.rgm1   *                           optional}
         {cascode      xcore.xm7*   *}
+        {cascode      xcore.rgm7   *                           optional}
         {followers    xfollower.*  *}
     }
     variable noise_rest other

@@ -150,11 +150,58 @@ foreach line $lines {
         [parameters [lrange $words 6 end]]]
 }
 
-# Replace the fingers by the schematic's units. Magic extracts each finger as a device of
-# its own, but the kit gives every rfmode=1 instance one fixed gate resistance, so the
-# schematic's unit instances carry its gate-resistance estimate. Every other MOS unit gets
-# its schematic name back too, so benches find it. Junction areas and perimeters are
-# shared out by width.
+# Gate resistance of the RF NMOS devices
+# A gate finger is salicided poly fed from one end, so it counts a third of its
+# end-to-end resistance, and the fingers act in parallel. The kit's model adds 40 ohm
+# to every rfmode=1 NMOS instance whatever its fingers, so each finger stays an instance
+# of its own and a series resistor makes up the rest of the estimate.
+set gate_sheet 7.0
+set kit_gate 40.0
+
+proc gate_estimate {fingers} {
+    global gate_sheet
+    set conductance 0.0
+    foreach finger $fingers {
+        set values [lindex $finger 2]
+        set conductance [expr {$conductance + 3.0 * [number [dict get $values l]] / ($gate_sheet * [number [dict get $values w]])}]
+    }
+    expr {1.0 / $conductance}
+}
+
+# Keep each finger of an RF NMOS device, named after the schematic's device, behind its
+# gate resistor
+proc finger_devices {group members fingers} {
+    global kit_gate spelling
+    lassign [lindex $members 0] name drain gate source bulk model
+    set device [regsub {\[[0-9]+\]$} $name ""]
+    set label [string range $device 1 end]
+    set estimate [gate_estimate $fingers]
+    set series [expr {$estimate - $kit_gate / [llength $fingers]}]
+    if {$series < 0.0} {
+        fail [format "%s: the kit's %.3g ohm over %d fingers exceeds the estimate of %.3g ohm" \
+            $device $kit_gate [llength $fingers] $estimate]
+    }
+    set inner [string tolower "${gate}_$label"]
+    set lines [list [format "RG%s %s %s %.4g" $label [dict get $spelling [string tolower $gate]] $inner $series]]
+    set index 0
+    foreach finger $fingers {
+        lassign $finger finger_drain finger_source values
+        set nets [list [dict get $spelling $finger_drain] $inner [dict get $spelling $finger_source] \
+            [dict get $spelling [string tolower $bulk]]]
+        set line "${device}_F[incr index] [join $nets] $model"
+        foreach quantity {ad pd as ps} {
+            if {[dict exists $values $quantity]} { append line " $quantity=[dict get $values $quantity]" }
+        }
+        append line " w=[dict get $values w] l=[dict get $values l] ng=1 pre_layout=0 rfmode=1"
+        lappend lines $line
+    }
+    puts [format "restore_rfmode: %-28s %3d fingers kept, gate %.3g ohm with %.3g ohm in series" \
+        $group [llength $fingers] $estimate $series]
+    return $lines
+}
+
+# Replace the fingers of every other device by the schematic's units, so that benches find
+# them under the schematic's names. Junction areas and perimeters are shared out by width.
 set restored {}
 dict for {group members} $units {
     set sum [dict create]
@@ -176,6 +223,11 @@ dict for {group members} $units {
     }
     if {abs($width - $expected) > 0.01 * $expected} {
         fail [format "%s: %.3g um of fingers, %.3g um in the schematic" $group [expr {$width * 1e6}] [expr {$expected * 1e6}]]
+    }
+    lassign [lindex $members 0] - - - - - model - rf
+    if {$rf && $model eq "sg13_lv_nmos"} {
+        lappend restored {*}[finger_devices $group $members [dict get $found $group]]
+        continue
     }
     foreach member $members {
         lassign $member name drain gate source bulk model values rf
@@ -298,7 +350,7 @@ puts [format "restore_rfmode: named %d resistors and capacitors after the schema
 set handle [open $output w]
 foreach line $kept {
     if {[string match -nocase .ends* $line]} {
-        puts $handle "* MOS units restored from the schematic"
+        puts $handle "* MOS units and RF fingers restored from the schematic"
         foreach unit $restored { puts $handle $unit }
     }
     puts $handle $line
