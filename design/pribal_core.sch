@@ -61,15 +61,15 @@ T {RF3 8.3 kohm, CF3 75 fF: with M3's gate
 a corner near 140 MHz, under the band} -500 -790 0 0 0.3 0.3 {}
 N -270 -820 270 -620 {lab=XN}
 N -270 -620 270 -820 {lab=XP}
-C {sg13g2_pr/cap_cmim.sym} 300 -820 3 0 {name=CF4[1:2] model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -820 3 0 {name=CF4[1:2] model=cap_cmim w=7.2u l=7.2u m=1 spiceprefix=X}
 N 330 -1100 330 -820 {lab=C4}
 N 380 -1100 380 -820 {lab=G4}
 N 380 -820 420 -820 {lab=G4}
 N 420 -820 520 -820 {lab=G4}
 C {sg13g2_pr/rppd.sym} 420 -850 2 1 {name=RF4[1:2] w=0.5u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -880 0 0 {name=l4 lab=VBP}
-T {CF4 2 x 65 fF in series with M4's 0.25 pF gate,
-so XP carries only a third of that gate; RF4 2 x 8.3 kohm,
+T {CF4 2 x 79 fF in series with M4's 0.25 pF gate,
+so XP carries two fifths of that gate; RF4 2 x 8.3 kohm,
 a corner near 110 MHz} -150 -1010 0 0 0.3 0.3 {}
 
 N -700 -790 -700 -660 {lab=XP}
@@ -88,11 +88,11 @@ N 560 -660 640 -660 {lab=XN}
 N 640 -660 700 -660 {lab=XN}
 N 700 -660 1120 -660 {lab=XN}
 N 640 -660 640 -630 {lab=XN}
-C {sg13g2_pr/cap_cmim.sym} 640 -600 0 0 {name=CXN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 -600 0 0 {name=CXN model=cap_cmim w=18.5u l=18.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 640 -570 0 0 {name=l_cxn lab=VSS}
-T {CXN 0.6 pF, slows XN
+T {CXN 0.52 pF, slows XN
 towards XP's pole; more
-costs gain at slow_hot} 670 -640 0 0 0.25 0.25 {}
+costs gain at the band edge} 670 -640 0 0 0.25 0.25 {}
 N 1120 -660 1240 -660 {lab=XN}
 C {lab_wire.sym} 420 -620 0 0 {name=l6 lab=XN}
 
@@ -104,8 +104,8 @@ T {M1[1:3] CG, 3 units of 64u/0.13u
 1.33 mA, gm1 19 mS at gm/Id 14, with
 the gds1 feedback Re(Zin) is 50 to 60 ohm
 sized down for the XP and IN capacitance
-Rg 1.5 ohm est., 13 ohm simulated:
-40 ohm per unit} -620 -500 0 1 0.3 0.3 {}
+Rg 1.5 ohm est., carried after extraction;
+13 ohm here, 40 ohm per unit} -620 -500 0 1 0.3 0.3 {}
 N -520 -400 0 -400 {lab=VGCG}
 N 0 -400 520 -400 {lab=VGCG}
 C {lab_wire.sym} -300 -400 0 0 {name=l8 lab=VGCG}
@@ -160,8 +160,8 @@ C {sg13g2_pr/sg13_lv_rf_nmos.sym} 540 -400 0 0 {name=M7[1:10] l=0.13u w=32u ng=8
 C {lab_pin.sym} 560 -400 0 1 {name=l15 lab=VSS}
 T {M7[1:10] cascode, 10 x 32u/0.13u
 8 fingers of 4 um
-Rg 0.9 ohm est., 4 ohm simulated:
-40 ohm per unit} 620 -480 0 0 0.3 0.3 {}
+Rg 0.9 ohm est., carried after extraction;
+4 ohm here, 40 ohm per unit} 620 -480 0 0 0.3 0.3 {}
 N 560 -370 560 -30 {lab=Y}
 C {lab_wire.sym} 560 -200 0 0 {name=l16 lab=Y}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 540 0 0 0 {name=M2[1:20] l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1 lvs_model=rfnmos hide_texts=true}
@@ -170,8 +170,8 @@ T {M2[1:20] CS, 20 x 32u/0.13u
 8 fingers of 4 um
 5.4 mA, gm2 75 mS, n about 4
 for its channel noise
-Rg 0.45 ohm est., 2 ohm simulated:
-40 ohm per unit} 620 -80 0 0 0.3 0.3 {}
+Rg 0.45 ohm est., carried after extraction;
+2 ohm here, 40 ohm per unit} 620 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -140 -240 3 0 {name=CIN[1:8] model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 T {CIN 8 units, 10.8 pF, about 8 times
 the M2 and M7 gate load} -260 -210 0 0 0.3 0.3 {}

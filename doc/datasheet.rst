@@ -6,8 +6,8 @@ Pribal is a wideband inductorless balun low-noise amplifier on IHP SG13G2 at
 50 ohm single-ended antenna path to its input and the RF port of a passive
 mixer to its two outputs. It covers 400 MHz to 1.4 GHz, which holds the 450
 and 900 MHz ISM bands and the 600 MHz and 1.4 GHz WMTS bands, over 1.08 to
-1.32 V and -20 to 85 C. A switched gain step lowers the gain by 11.0 to 13.1 dB (extracted core,
-``signoff run signoff/pribal.toml`` started 2026-12-25 01:21 UTC) when a strong
+1.32 V and -20 to 85 C. A switched gain step lowers the gain by 11.2 to 13.3 dB (extracted core,
+``signoff run signoff/pribal.toml`` started 2026-12-25 06:05 UTC) when a strong
 transmitter is near. The table of electrical characteristics below comes from
 that run and from a schematic run of the shorter benches, both named above the
 table.
@@ -24,16 +24,17 @@ triode PMOS whose gate is driven from the opposite output through a
 high-pass RC network (double feedback). This feedback cancels part of the
 load conductance and raises the gain without more headroom. Each network
 returns the gate to VBP through an 8.3 kohm bar, and its corner lies well
-under the band: 122 to 161 MHz for M3's network (CF3 75 fF) and 94 to
-124 MHz for M4's (CF4 two 65 fF units), where the phase of the gate over the
+under the band: 124 to 165 MHz for M3's network (CF3 75 fF) and 79 to
+105 MHz for M4's (CF4 two 79 fF units), where the phase of the gate over the
 driving output falls to 45 degrees. CF4 is small, so OUTP's node carries
-only about a third of M4's gate. OUTN's node takes four times the rppd
+only about two fifths of M4's gate. OUTN's node takes four times the rppd
 conductance of OUTP's, under the ratio of the two stages' transconductance,
-and a 0.6 pF shunt, so the two nodes roll off together toward 1.4 GHz
-(design failure note M3's coupling network with its corner inside the band).
-The DF loop gain is 0.031 to 0.051 (mean plus three sigma). These figures are
+and a 0.52 pF shunt, so the two nodes roll off together toward 1.4 GHz
+(design failure notes M3's coupling network with its corner inside the band,
+and Imbalance at fast_cold with the estimated gate resistance).
+The DF loop gain is 0.036 to 0.058 (mean plus three sigma). These figures are
 from the extracted core, ``signoff run signoff/pribal.toml`` started
-2026-12-25 01:21 UTC. A slow
+2026-12-25 06:05 UTC. A slow
 common-mode loop holds the loads' mean drop at 0.75 of their overdrive, about
 0.37 V, and a start-up path keeps the loads fully on until the bias has
 arrived. NMOS source followers, AC-coupled from the core, drive the mixer.
@@ -103,9 +104,9 @@ Operating conditions
      - mixer RF port: 100 ohm in series with 0.25 pF, plus 50 fF
    * - ESD protection at IN
      - the kit's diodevdd_2kv and diodevss_2kv. The S11 and noise figures
-       include this pair. With the 4 kV pair S11 reaches the -8 dB limit at
-       slow_hot: -8.08 dB on the extracted core with each finger of M1, M7
-       and M2 as its own device (ac bench, 2026-12-25, outside CI)
+       include this pair. With the 4 kV pair S11 reads -8.13 dB at slow_hot,
+       0.13 dB inside the limit (extracted core, the sign-off run's slow_hot
+       ac deck with the pair swapped, 2026-12-25, outside CI)
    * - Control clock
      - 32 MHz
    * - Settling after power-up
@@ -120,14 +121,12 @@ Electrical characteristics
 
 .. include:: datasheet_results.rst
 
-The S11 figures are simulated with the kit's RF gate resistance of 40 ohm on
-each schematic unit, 13 ohm on M1 against its 1.5 ohm estimate, which improves
-the match at the band edge. They are optimistic: with gate resistance at the
-schematic's estimates S11 comes close to the -8 dB limit at slow_hot. With
-each finger of M1, M7 and M2 as its own device (0.8 ohm on M1), the extracted
-core reads -8.61 dB at typ, -8.30 dB at slow_hot, -8.79 dB at slow_cold and
--8.97 dB at fast_cold in high gain, and -10.80 to -11.14 dB in low gain (ac
-bench, 2026-12-25, outside CI).
+In the extracted view, M1, M7 and M2 carry the gate resistance estimated from
+their fingers (1.50, 0.90 and 0.45 ohm): each unit is m copies of one finger,
+which the kit's model gives 40/m ohm, behind a series resistor that makes up
+the estimate. The schematic view
+carries the kit's 40 ohm on each schematic unit, 13 ohm on M1, which improves
+the match at the band edge, so its S11 figures are optimistic.
 
 Typical curves
 --------------
@@ -152,10 +151,7 @@ at 290 K.
    :width: 560
 
 S11 at the pad, with the kit's diodevdd_2kv and diodevss_2kv pair inside the
-port. The S11 figures are simulated with the kit's RF gate resistance of 40 ohm
-on each schematic unit, 13 ohm on M1 against its 1.5 ohm estimate, which
-improves the match at the band edge. They are optimistic: with gate resistance
-at the schematic's estimates S11 comes close to the -8 dB limit at slow_hot.
+port, and M1 at its estimated gate resistance.
 
 .. image:: images/gain_step.png
    :width: 560
@@ -208,7 +204,7 @@ Layout
    :width: 480
 
 The core (``pribal_core``) is drawn in Magic by ``layout/pribal_core.tcl``:
-158.6 um by 179.5 um, with zero DRC errors and an LVS match. The script places
+158.6 um by 178.7 um, with zero DRC errors and an LVS match. The script places
 every group at written coordinates and joins it with straight wires. The loads
 share one PMOS cell in one row, with M3's two units on the centroid of M4's
 eleven, and R3's two bars stand at the ends of R4's eight, whose centre slot
@@ -224,7 +220,7 @@ Noise budget
 
 The noise bench splits F - 1 term by term at 900 MHz and 1.4 GHz, on the
 extracted core as on the schematic. The table holds the extracted core's terms
-(``signoff run signoff/pribal.toml``, started 2026-12-25 01:21 UTC).
+(``signoff run signoff/pribal.toml``, started 2026-12-25 06:05 UTC).
 
 .. list-table::
    :header-rows: 1
@@ -241,14 +237,14 @@ extracted core as on the schematic. The table holds the extracted core's terms
      - 0.33
    * - XN load, M4 and R4
      - 0.10
-     - 0.11
      - 0.12
-     - 0.13
+     - 0.12
+     - 0.14
    * - CS channel, gate and substrate
-     - 0.27
+     - 0.23
+     - 0.25
      - 0.28
-     - 0.32
-     - 0.34
+     - 0.31
    * - Sink M6 and R6
      - 0.36
      - 0.36
@@ -256,35 +252,36 @@ extracted core as on the schematic. The table holds the extracted core's terms
      - 0.37
    * - Followers and their sinks
      - 0.17
-     - 0.30
+     - 0.31
      - 0.23
      - 0.45
    * - CG residue, cascode and the rest
      - 0.08
-     - 0.11
-     - 0.11
-     - 0.15
+     - 0.10
+     - 0.10
+     - 0.13
 
 The sink and the followers at the band edge are the terms furthest over
-Pribal architecture's budget. The noise figure is 3.91 dB at typ and 4.43 dB
-at slow_hot, 0.07 dB under the limit there. On the schematic view it reads
-4.52 dB at slow_hot, over the limit (the table's schematic run).
+Pribal architecture's budget. The noise figure is 3.86 dB at typ and 4.36 dB
+at slow_hot, 0.14 dB under the limit there. On the schematic view it reads
+4.47 dB at slow_hot (the table's schematic run).
 
 Known limitations
 -----------------
 
 - The imbalance between the outputs meets the 1.5 dB limit with little
-  margin at fast_cold: mean plus three sigma of 30 samples reads 1.07 to
-  1.31 dB over the corners (the table's run), over the 1.0 dB that the work
-  aims at. With 200 samples it reads 0.96 dB at typ, 1.17 dB at slow_hot and
-  at slow_cold, and 1.44 dB at fast_cold (mean 0.68 dB, sigma 0.25 dB),
-  extracted core, from ``signoff sim signoff/pribal.toml ac --samples 200 -j 8``
-  (started 2026-12-25 02:07 UTC, outside CI). The schematic view reads
-  1.77 dB at fast_cold with 30 samples (the table's schematic run).
-- The noise figure at slow_hot is 0.07 dB under its limit on the extracted
-  core and 0.02 dB over it on the schematic view (the table's runs).
-- The low-gain P1dB misses the project's -13 dBm at slow_hot (-14.12 dBm)
-  and slow_cold (-15.63 dBm). At those corners the sweep's -6 dBm level is
+  margin at the slow corners: mean plus three sigma of 30 samples reads 1.16
+  to 1.42 dB over the corners (the table's run), over the 1.0 dB that the
+  work aims at. With 200 samples it reads 1.03 dB at typ, 1.37 dB at
+  slow_hot, 1.34 dB at slow_cold and 1.39 dB at fast_cold (means 0.47 to
+  0.66 dB, sigma 0.19 to 0.25 dB), extracted core, from ``signoff sim
+  signoff/pribal.toml ac --samples 200 -j 2`` (started 2026-12-25 06:05 UTC,
+  outside CI). Without mismatch, OUTP sits 0.6 dB over OUTN at 400 MHz at
+  fast_cold, and OUTN up to 0.7 dB over OUTP at 1.4 GHz at the slow corners.
+- The noise figure at slow_hot is 0.14 dB under its limit on the extracted
+  core and 0.03 dB under it on the schematic view (the table's runs).
+- The low-gain P1dB misses the project's -13 dBm at slow_hot (-13.97 dBm)
+  and slow_cold (-15.47 dBm). At those corners the sweep's -6 dBm level is
   already 1.7 to 2.0 dB down, so the figure is read between its -25 and
   -6 dBm levels.
 - The low-gain compression sweep's first operating point had landed on a
@@ -295,22 +292,20 @@ Known limitations
   A low-gain state with a 4.8 ohm input that KLU once reached in the
   low-gain AC deck has not been analysed; whether power-up or a gain change
   can reach it is open.
-- The crossings outside CI (``make crossings``, schematic, 2026-12-25) miss
-  the power row at 1.32 V and -20 C (12.5 and 13.7 mW) and the noise figure
-  at 1.08 V and 85 C (4.72 and 4.73 dB), and it also fails at 1.32 V and 85 C
-  with fast devices and bcs passives, and the extracted gain fails 15 dB at
-  ss with bcs passives, 1.08 V and 85 C. On the extracted core those two
-  cases read 4.52 dB and 14.96 dB, and 4.48 dB and 15.06 dB with each finger
-  of M1, M7 and M2 as its own device (``signoff sim`` on a copy of
-  ``benches/crossings.toml`` with the extracted core, 2026-12-25, outside CI). The start-up relaxation reads 61 mV
-  with slow devices at 1.32 V and -20 C against the project's 50 mV, and the
-  gain-step glitch reads 12.6 mV with fast devices and wcs passives there
-  against the project's 10 mV.
+- The crossings outside CI (``make crossings``, 2026-12-25) miss the power
+  row at 1.32 V and -20 C (12.5 mW with slow devices and 13.7 mW with fast
+  ones, schematic). At 1.08 V and 85 C with bcs passives the noise figure
+  reads 4.56 dB with fast devices and 4.58 dB with slow ones on the extracted
+  core, and 4.69 and 4.70 dB on the schematic. With slow devices at 1.32 V
+  and -20 C the start-up relaxation reads 61 mV against the project's 50 mV,
+  and with fast devices and wcs passives there the gain-step glitch reads
+  12.6 mV against the project's 10 mV (schematic).
 - At the slow corners the VBP clamp holds VBP above the value the loads want,
   so XCM sits 50 mV under its reference at slow_hot and 35 mV at slow_cold,
   the common-mode loop's DC gain is 0.2 dB at slow_hot and 3.0 dB at
-  slow_cold, and VBP sits 3 mV over its 0.15 V row at slow_cold (extracted,
-  the table's run).
+  slow_cold, and VBP sits 3 mV over its 0.15 V row at slow_cold (extracted;
+  the XCM offsets from the ac bench's operating point, the rest from the
+  table's run).
 - The stretch rows (3.5 dB noise figure at typ, -10 dB S11 at the worst
   corner) are missed.
 - The bias generator, the followers and the gain step have no layout yet, and

@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn (rows 1 to 10), and the
 first circuit and the revised plan were reviewed again (rows 11 to 27). Rows 28
 to 35 were met while the circuit, the gain step and its benches were built.
 Rows 36 to 52 come from the review of the second circuit, its layout, model
-and benches, and are worked in the third circuit. Row 53 was found in the
-third circuit. Each
+and benches, and are worked in the third circuit. Rows 53 to 55 were found
+in the third circuit. Each
 row is a failing case, what it would break, what the design does about it,
 and where this project checks it. The rows of the specification named here
 run in CI through ``signoff/pribal.toml`` and ``signoff/pribal_core.toml``,
@@ -105,7 +105,7 @@ and whatever is still open is on ``signoff/pending``.
    * - 13
      - The kit's rfmode model gives every NMOS instance about 40 ohm of gate resistance whatever its fingers.
      - wrong NF on the schematic, and a different one after extraction
-     - RF devices are unit instances (M2 as 16), each estimate is written beside its device, and the extracted netlist restores the same units with rfmode=1. Simulation carries 40 ohm over the unit count, above the geometric estimate.
+     - Each estimate is written beside its device. The extracted netlist restores each unit of M1, M7 and M2 as m copies of one 4 um rfmode=1 finger, which the kit gives 40/m ohm, and adds a series resistor up to the estimate. The schematic carries 40 ohm per unit, above the estimate.
      - ``excess_cs_gate_900m`` and ``excess_cs_gate_1g4``; ``layout/restore_rfmode.tcl``; the noise budget fails on a netlist whose RF devices have no substrate network
    * - 14
      - A triode rule of Vds at 0.6 of the overdrive allows gm3 = 1.5 gds3, which puts the DF loop gain near 1.5.
@@ -265,7 +265,7 @@ and whatever is still open is on ``signoff/pending``.
    * - 45
      - Thirty mismatch samples carry about 0.3 dB of sampling error on the imbalance's mean plus three sigma, so the verdict rode on the draw.
      - a verdict by chance
-     - CF4 is cut to two 65 fF units, so XP carries only about a third of M4's gate, and the loads balance the band edge (row 53). Mean plus three sigma reads 1.07 to 1.31 dB with 30 samples (signoff run started 2026-12-25 01:21 UTC) and 0.96 to 1.44 dB with 200 (started 02:07 UTC), so the 30-sample verdict agrees with the 200-sample one within its sampling error; fast_cold reads 0.19 dB higher with 200. The 1.0 dB aim is listed in ``signoff/pending``.
+     - CF4 is two 79 fF units, so XP carries about two fifths of M4's gate, and the loads balance the band edge (rows 53 and 54). Mean plus three sigma reads 1.16 to 1.42 dB with 30 samples (signoff run started 2026-12-25 06:05 UTC) and 1.03 to 1.39 dB with 200 (started 06:05 UTC), so the 30-sample verdict agrees with the 200-sample one within its sampling error. The 1.0 dB aim is listed in ``signoff/pending``.
      - ``imbalance`` row; the 200-sample record in the datasheet
    * - 46
      - The layout script held a row placer, a track router, an order generator and a clearance search, R4's centroid sat off the axis, M3 and M4 used different cells, VGCG was decoupled on one side and the rings were tied at two corners.
@@ -295,15 +295,25 @@ and whatever is still open is on ``signoff/pending``.
    * - 51
      - With rppd carrying most of each load, the gain step's branches must carry two thirds of the current, and rail-driven switches would rail VBP at slow_hot and turn the main PMOS off at fast_cold.
      - breaks the gain step
-     - In low gain, branch units whose gates a sequencer joins to VBP let the loop set the branch current, beside fixed units on a slow RC that hold the gain under rectified current, three units on XP and nine on XN. The step is 11.0 to 13.1 dB (signoff run started 2026-12-25 01:21 UTC).
+     - In low gain, branch units whose gates a sequencer joins to VBP let the loop set the branch current, beside fixed units on a slow RC that hold the gain under rectified current, three units on XP and nine on XN. The step is 11.2 to 13.3 dB (signoff run started 2026-12-25 06:05 UTC).
      - the project's gain-step rows; the gainstep bench's settling
    * - 52
      - The 0.45 pF node rule was set for a lower node impedance; at 213 to 240 ohm the node must carry 0.32 to 0.36 pF.
      - breaks gain and noise at 1.4 GHz, or power
-     - M1 and the load units were sized down, the XP wiring thinned (102 fF extracted) and CF4 cut to 2 x 65 fF, which takes about two thirds of M4's gate off XP; XP's driving-point capacitance is 0.49 pF at typ and 1.4 GHz (extracted, a current injected at XP, 2026-12-25), so the rule stays on ``signoff/pending``.
+     - M1 and the load units were sized down, the XP wiring thinned (102 fF extracted) and CF4 cut to 2 x 79 fF, which takes about three fifths of M4's gate off XP; XP's driving-point capacitance is 0.50 pF at typ and 1.4 GHz (extracted, a current injected at XP, 2026-12-25), so the rule stays on ``signoff/pending``.
      - ``gain`` row at 1.4 GHz; the ac bench's core gain at both edges; ``power`` row
    * - 53
      - M3's coupling network had its corner inside the band (677 to 896 MHz).
      - departs from the technique
      - RF3 is a 16 um bar, corner 122 to 161 MHz; the loads balance the band edge.
      - ``coupling_corner_m3`` and ``coupling_corner_m4`` rows
+   * - 54
+     - With M1, M7 and M2 at their estimated gate resistance, the imbalance read 1.60 dB at fast_cold.
+     - breaks the imbalance row
+     - CF4 grows to 2 x 79 fF, which lifts OUTN; CXN falls to 0.52 pF.
+     - ``imbalance`` row
+   * - 55
+     - At tt, 1.08 V and 85 C the extracted noise figure read 4.52 dB at 1.4 GHz.
+     - breaks the noise figure inside the ranges
+     - CXN at 0.52 pF returns XN's band-edge gain.
+     - ``typ_hot_low`` of ``make crossings``

@@ -212,11 +212,11 @@ At typ the transistors' gain falls 0.6 dB at -20 dBm and 1.2 dB at -15 dBm, then
 within 0.2 dB up to -10 dBm while the common-mode loop pulls XCM down by 90 mV. A Rapp limiter
 cannot follow that shelf, so the model's P1dB at typ reads 2.6 dB above the transistors'.
 
-With RF3 and RF4 100 times too small (the planted fault ``rf_scale``), on the circuit with
-the retuned coupling networks, the model's band gain fell to 15.71 dB at typ and 14.77 dB at
-slow_hot, against 16.69 and 15.80 dB without the fault, and the transistors read 15.75 and
-14.79 dB (the faults phase of ``signoff run signoff/pribal.toml``, started 2026-12-24 07:43
-UTC). The fitted DF corner moved from 170 to 35 MHz at typ.
+With the followers' coupling capacitors a tenth of their size (the planted fault
+``follower_coupling_model``), the model's band gain falls to 14.48 dB at typ and 13.63 dB
+at slow_hot, against 16.82 and 15.81 dB without the fault, and the transistors read 14.47
+and 13.61 dB (``signoff run --only faults`` on a copy of ``signoff/pribal.toml`` that
+holds this fault and the logic's, started 2026-12-25 06:59 UTC).
 
 Running the model by hand
 -------------------------

@@ -1,8 +1,8 @@
 # Pribal core layout
 
 # Size the XN shunt here, it may still change
-set cxn_w 20
-set cxn_l 20
+set cxn_w 18.5
+set cxn_l 18.5
 
 # Set the width of the feedback bars
 set rf_w 0.5
@@ -160,7 +160,7 @@ set rg6_bar [resistor 0.5 40]
 set rcm_bar [resistor 0.5 96]
 set mim [device cap_cmim w 30 l 30]
 set mim_cf3 [device cap_cmim w 7 l 7]
-set mim_cf4 [device cap_cmim w 6.5 l 6.5]
+set mim_cf4 [device cap_cmim w 7.2 l 7.2]
 set mim_half [device cap_cmim w 30 l 15]
 set mim_cxn [device cap_cmim w $cxn_w l $cxn_l]
 
@@ -341,8 +341,8 @@ cell_at $mim_cf3 0 68.6
 top_tab 0 68.6 63.0 39.9
 foreach x {-3.6 3.6} { bottom_tab $x 65.0 38.3 }
 foreach side {-1 1} {
-    cell_at $mim_cf4 [expr {$side * 28.5}] 68.35
-    top_tab [expr {$side * 26.0}] 68.35 63.0 35.1
+    cell_at $mim_cf4 [expr {$side * 28.5}] 68.7
+    top_tab [expr {$side * 26.0}] 68.7 63.0 35.1
     bottom_tab [expr {$side * 30.9}] 65.0 61.1
 }
 

@@ -153,8 +153,11 @@ foreach line $lines {
 # Gate resistance of the RF NMOS devices
 # A gate finger is salicided poly fed from one end, so it counts a third of its
 # end-to-end resistance, and the fingers act in parallel. The kit's model adds 40 ohm
-# to every rfmode=1 NMOS instance whatever its fingers, so each finger stays an instance
-# of its own and a series resistor makes up the rest of the estimate.
+# to every rfmode=1 NMOS instance whatever its fingers, and divides it by m, so each unit
+# becomes m copies of one finger and a series resistor makes up the rest of the estimate.
+# The copies share one mismatch draw, which the kit scales to their whole area, as for the
+# schematic's unit. One instance per finger gives the same response but made the
+# transients about four times slower.
 set gate_sheet 7.0
 set kit_gate 40.0
 
@@ -168,11 +171,10 @@ proc gate_estimate {fingers} {
     expr {1.0 / $conductance}
 }
 
-# Keep each finger of an RF NMOS device, named after the schematic's device, behind its
-# gate resistor
-proc finger_devices {group members fingers} {
+# Write the series gate resistor of an RF NMOS device and name the node behind it
+proc gate_resistor {group members fingers} {
     global kit_gate spelling
-    lassign [lindex $members 0] name drain gate source bulk model
+    lassign [lindex $members 0] name drain gate
     set device [regsub {\[[0-9]+\]$} $name ""]
     set label [string range $device 1 end]
     set estimate [gate_estimate $fingers]
@@ -182,26 +184,12 @@ proc finger_devices {group members fingers} {
             $device $kit_gate [llength $fingers] $estimate]
     }
     set inner [string tolower "${gate}_$label"]
-    set lines [list [format "RG%s %s %s %.4g" $label [dict get $spelling [string tolower $gate]] $inner $series]]
-    set index 0
-    foreach finger $fingers {
-        lassign $finger finger_drain finger_source values
-        set nets [list [dict get $spelling $finger_drain] $inner [dict get $spelling $finger_source] \
-            [dict get $spelling [string tolower $bulk]]]
-        set line "${device}_F[incr index] [join $nets] $model"
-        foreach quantity {ad pd as ps} {
-            if {[dict exists $values $quantity]} { append line " $quantity=[dict get $values $quantity]" }
-        }
-        append line " w=[dict get $values w] l=[dict get $values l] ng=1 pre_layout=0 rfmode=1"
-        lappend lines $line
-    }
-    puts [format "restore_rfmode: %-28s %3d fingers kept, gate %.3g ohm with %.3g ohm in series" \
-        $group [llength $fingers] $estimate $series]
-    return $lines
+    puts [format "restore_rfmode: %-28s gate %.3g ohm with %.3g ohm in series" $group $estimate $series]
+    list [format "RG%s %s %s %.4g" $label [dict get $spelling [string tolower $gate]] $inner $series] $inner
 }
 
-# Replace the fingers of every other device by the schematic's units, so that benches find
-# them under the schematic's names. Junction areas and perimeters are shared out by width.
+# Replace the fingers by the schematic's units, so that benches find them under the
+# schematic's names. Junction areas and perimeters are shared out by width.
 set restored {}
 dict for {group members} $units {
     set sum [dict create]
@@ -225,21 +213,37 @@ dict for {group members} $units {
         fail [format "%s: %.3g um of fingers, %.3g um in the schematic" $group [expr {$width * 1e6}] [expr {$expected * 1e6}]]
     }
     lassign [lindex $members 0] - - - - - model - rf
-    if {$rf && $model eq "sg13_lv_nmos"} {
-        lappend restored {*}[finger_devices $group $members [dict get $found $group]]
-        continue
+    set copies [expr {$rf && $model eq "sg13_lv_nmos"}]
+    if {$copies} {
+        set fingers [dict get $found $group]
+        set finger_w [dict get [lindex $fingers 0 2] w]
+        foreach finger $fingers {
+            if {[number [dict get [lindex $finger 2] w]] != [number $finger_w]} { fail "$group: fingers of unequal width" }
+        }
+        set count 0
+        foreach member $members { incr count [dict get [lindex $member 6] ng] }
+        if {$count != [llength $fingers]} { fail "$group: [llength $fingers] fingers drawn, $count in the schematic" }
+        lassign [gate_resistor $group $members $fingers] line inner
+        lappend restored $line
     }
     foreach member $members {
         lassign $member name drain gate source bulk model values rf
         set share [expr {[number [dict get $values w]] / $width}]
         set nets [lmap net [list $drain $gate $source $bulk] { dict get $spelling [string tolower $net] }]
+        set size "w=[dict get $values w] l=[dict get $values l] ng=[dict get $values ng]"
+        set each 1
+        if {$copies} {
+            lset nets 1 $inner
+            set each [dict get $values ng]
+            set size "w=$finger_w l=[dict get $values l] ng=1 m=$each"
+        }
         set line "$name [join $nets] $model"
         foreach {quantity net kind} [list ad $drain a pd $drain p as $source a ps $source p] {
             set net [string tolower $net]
-            set value [expr {[dict exists $sum $net,$kind] ? [dict get $sum $net,$kind] * $share : 0.0}]
+            set value [expr {[dict exists $sum $net,$kind] ? [dict get $sum $net,$kind] * $share / $each : 0.0}]
             append line [format " %s=%.6g" $quantity $value]
         }
-        append line " w=[dict get $values w] l=[dict get $values l] ng=[dict get $values ng] pre_layout=0"
+        append line " $size pre_layout=0"
         if {$rf} { append line " rfmode=1" }
         lappend restored $line
     }
@@ -350,7 +354,7 @@ puts [format "restore_rfmode: named %d resistors and capacitors after the schema
 set handle [open $output w]
 foreach line $kept {
     if {[string match -nocase .ends* $line]} {
-        puts $handle "* MOS units and RF fingers restored from the schematic"
+        puts $handle "* MOS units restored from the schematic"
         foreach unit $restored { puts $handle $unit }
     }
     puts $handle $line
