@@ -125,7 +125,7 @@ on the extracted core.
      - typ
      - 15.537
      - -8.3059
-     - 0.40179
+     - 0.40183
      - 4.483
      - none
    * - fast_hot_high
@@ -134,8 +134,8 @@ on the extracted core.
      - 85
      - bcs
      - 16.173
-     - -8.7615
-     - 0.41449
+     - -8.7614
+     - 0.41448
      - 4.4671
      - none
    * - fast_hot_low
@@ -145,9 +145,9 @@ on the extracted core.
      - bcs
      - 15.526
      - -8.4664
-     - 0.30364
-     - 4.5638
-     - nf 4.56376 dB (at most 4.5)
+     - 0.30363
+     - 4.5637
+     - nf 4.56374 dB (at most 4.5)
    * - slow_bcs
      - ss
      - 1.08
@@ -156,5 +156,5 @@ on the extracted core.
      - 15.177
      - -8.8227
      - 0.2997
-     - 4.5821
-     - nf 4.58207 dB (at most 4.5)
+     - 4.582
+     - nf 4.58203 dB (at most 4.5)

@@ -105,8 +105,9 @@ Operating conditions
    * - ESD protection at IN
      - the kit's diodevdd_2kv and diodevss_2kv. The S11 and noise figures
        include this pair. With the 4 kV pair S11 reads -8.13 dB at slow_hot,
-       0.13 dB inside the limit (extracted core, the sign-off run's slow_hot
-       ac deck with the pair swapped, 2026-12-25, outside CI)
+       0.13 dB inside the limit (extracted core, the slow_hot ac deck of the
+       signoff run started 2026-12-25 06:05 UTC with the pair swapped, outside
+       CI)
    * - Control clock
      - 32 MHz
    * - Settling after power-up

@@ -265,7 +265,7 @@ and whatever is still open is on ``signoff/pending``.
    * - 45
      - Thirty mismatch samples carry about 0.3 dB of sampling error on the imbalance's mean plus three sigma, so the verdict rode on the draw.
      - a verdict by chance
-     - CF4 is two 79 fF units, so XP carries about two fifths of M4's gate, and the loads balance the band edge (rows 53 and 54). Mean plus three sigma reads 1.16 to 1.42 dB with 30 samples (signoff run started 2026-12-25 06:05 UTC) and 1.03 to 1.39 dB with 200 (started 06:05 UTC), so the 30-sample verdict agrees with the 200-sample one within its sampling error. The 1.0 dB aim is listed in ``signoff/pending``.
+     - CF4 is two 79 fF units, so XP carries about two fifths of M4's gate, and the loads balance the band edge (rows 53 and 54). Mean plus three sigma on the extracted core reads 1.16 to 1.42 dB with 30 samples (signoff run started 2026-12-25 06:05 UTC) and 1.03 to 1.39 dB with 200 (``signoff sim signoff/pribal.toml ac --samples 200``, started 06:05 UTC), so the 30-sample verdict agrees with the 200-sample one within its sampling error. The 1.0 dB aim is listed in ``signoff/pending``.
      - ``imbalance`` row; the 200-sample record in the datasheet
    * - 46
      - The layout script held a row placer, a track router, an order generator and a clearance search, R4's centroid sat off the axis, M3 and M4 used different cells, VGCG was decoupled on one side and the rings were tied at two corners.
@@ -300,7 +300,7 @@ and whatever is still open is on ``signoff/pending``.
    * - 52
      - The 0.45 pF node rule was set for a lower node impedance; at 213 to 240 ohm the node must carry 0.32 to 0.36 pF.
      - breaks gain and noise at 1.4 GHz, or power
-     - M1 and the load units were sized down, the XP wiring thinned (102 fF extracted) and CF4 cut to 2 x 79 fF, which takes about three fifths of M4's gate off XP; XP's driving-point capacitance is 0.50 pF at typ and 1.4 GHz (extracted, a current injected at XP, 2026-12-25), so the rule stays on ``signoff/pending``.
+     - M1 and the load units were sized down, the XP wiring thinned (102 fF extracted) and CF4 cut to 2 x 79 fF, which takes about three fifths of M4's gate off XP; XP's driving-point capacitance is 0.50 pF at typ and 1.4 GHz (extracted, a current injected at XP in the typ ac deck of the signoff run started 2026-12-25 06:05 UTC), so the rule stays on ``signoff/pending``.
      - ``gain`` row at 1.4 GHz; the ac bench's core gain at both edges; ``power`` row
    * - 53
      - M3's coupling network had its corner inside the band (677 to 896 MHz).

@@ -215,8 +215,8 @@ cannot follow that shelf, so the model's P1dB at typ reads 2.6 dB above the tran
 With the followers' coupling capacitors a tenth of their size (the planted fault
 ``follower_coupling_model``), the model's band gain falls to 14.48 dB at typ and 13.63 dB
 at slow_hot, against 16.82 and 15.81 dB without the fault, and the transistors read 14.47
-and 13.61 dB (``signoff run --only faults`` on a copy of ``signoff/pribal.toml`` that
-holds this fault and the logic's, started 2026-12-25 06:59 UTC).
+and 13.61 dB, extracted core (``signoff run --only faults`` on a copy of
+``signoff/pribal.toml`` that holds this fault and the logic's, started 2026-12-25 06:59 UTC).
 
 Running the model by hand
 -------------------------

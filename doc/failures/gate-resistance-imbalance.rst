@@ -24,10 +24,11 @@ Fix: the extracted view keeps the estimate (``layout/restore_rfmode.tcl``).
 Each unit of M1, M7 and M2 is restored as m copies of one finger, which the
 kit's model gives 40/m ohm, behind a series resistor that makes up the
 estimate. One instance for each finger gives the same gain, S11 and noise
-figure to four digits, but made the transient benches about four times
-slower (tone bench at typ, 2026-12-25). With mismatch drawn for each unit,
+figure to four digits (ac and noise benches at fast_cold, extracted), but
+made the transient benches about four times slower (tone bench at typ,
+2026-12-25). With mismatch drawn for each unit,
 as the schematic draws it, the circuit before read 1.44 dB at fast_cold
-(30 samples, ``signoff sim``, 2026-12-25), which lies within the sampling
+(30 samples, extracted, ``signoff sim``, 2026-12-25), which lies within the sampling
 error of about 0.3 dB of a 30-sample row (design review row 45), so the
 loads are rebalanced. CF4 grows from two 65 fF to two 79 fF units,
 which passes more of XP's swing to M4's gate and lifts OUTN by about 0.3 dB

@@ -129,13 +129,13 @@ row met at every corner. Everything not yet met or built is listed, with its val
 reason, in `signoff/pending`, which CI prints.
 
 The crossings outside CI are in `doc/crossings.rst` (`make crossings` of 2026-12-25, on
-the schematic and on the extracted core). The power row misses at 1.32 V and -20 C
-(12.5 mW with slow devices, 13.7 mW with fast ones). At 1.08 V and 85 C with bcs
+the schematic and on the extracted core). On the schematic the power row misses at
+1.32 V and -20 C (12.5 mW with slow devices, 13.7 mW with fast ones). At 1.08 V and 85 C with bcs
 passives the noise figure fails: 4.56 dB with fast devices and 4.58 dB with slow ones on
-the extracted core (see the datasheet's Known limitations). With slow devices at 1.32 V
-and -20 C the start-up relaxation reads 61 mV against the project's 50 mV, and with fast
-devices and wcs passives there the gain-step glitch reads 12.6 mV against the project's
-10 mV. Each is on `signoff/pending`. The design review is in `doc/design_review.rst`,
+the extracted core (see the datasheet's Known limitations). On the schematic, with slow
+devices at 1.32 V and -20 C the start-up relaxation reads 61 mV against the project's
+50 mV, and with fast devices and wcs passives there the gain-step glitch reads 12.6 mV
+against the project's 10 mV. Each is on `signoff/pending`. The design review is in `doc/design_review.rst`,
 and each design failure has a note in `doc/failures/`.
 
 ![Core schematic](doc/images/pribal_core_schematic.png)
@@ -174,8 +174,8 @@ each of them.
 
 `make test` ends each sign-off with its verdict. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`. `.ci/run` on a clean clone with an empty HOME took 32 min 10 s
-on 8 cores for commit 06264db (2026-12-25), over the 30 minutes that the specification aims at.
+listed in `signoff/pending`. `.ci/run` on a clean clone with an empty HOME took 37 min 26 s
+on 8 cores for commit 732427d (2026-12-25), over the 30 minutes that the specification aims at.
 
 ## Layout of the repository
 
