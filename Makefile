@@ -91,11 +91,17 @@ extracted: layout $(CORE_SCHEMATIC)
 	@signoff extract -D rf_netlist= --out build/layout/extract signoff/pribal_core.toml pribal_core
 	@tclsh layout/restore_rfmode.tcl $(CORE_SCHEMATIC) build/extracted/pribal_core.spice build/layout/pribal_core_rf.spice
 
-.PHONY: crossings doc-images
+.PHONY: crossings supply doc-images
 
 # Run the shortest benches at the crossing corners, outside CI
 crossings: netlists extracted
 	tclsh tools/crossings.tcl
+
+# Hold the imbalance with VDD through the fixture's feed and straight from the source, outside CI;
+# signoff sim exits 1 while a row is missed
+JOBS ?= 2
+supply: netlists extracted
+	signoff sim benches/supply.toml ac ac_stiff ac_low ac_low_stiff --out build/supply -j $(JOBS)
 
 # Write the small pictures that doc/ commits
 doc-images: schematic-png layout-png

@@ -93,28 +93,29 @@ N -640 -270 -640 120 {lab=VSS}
 T {RIN 10 kohm holds IN
 near 0.4 V at typ} -540 -320 0 0 0.3 0.3 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -260 -640 0 0 {name=P2 l=1u w=52u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 -640 0 0 {name=P2[1:2] l=1u w=52u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} -280 -640 0 0 {name=l7 lab=PD}
-T {P2 52u/1u, 260 uA} -220 -660 0 0 0.3 0.3 {}
+T {P2 2 x 52u/1u, 520 uA} -220 -660 0 0 0.3 0.3 {}
 N -240 -610 -240 -520 {lab=BR}
 N -240 -520 -240 -430 {lab=BR}
 N -240 -520 -140 -520 {lab=BR}
 N -140 -520 -140 -220 {lab=BR}
 N -200 -220 -140 -220 {lab=BR}
 C {lab_wire.sym} -240 -570 0 0 {name=l8 lab=BR}
-C {sg13g2_pr/sg13_lv_nmos.sym} -260 -400 0 0 {name=M7R l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 -400 0 0 {name=M7R[1:2] l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} -240 -400 0 1 {name=l9 lab=VSS}
-T {M7R 16u/0.13u, M7 over 16
+T {M7R 2 x 16u/0.13u, M7 over 10
 gate on GR, so the replica
 settles with its own feed
 during start-up} -120 -460 0 0 0.3 0.3 {}
 N -240 -370 -240 -250 {lab=YR}
 C {lab_wire.sym} -240 -310 0 0 {name=l10 lab=YR}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 -220 0 1 {name=M2R l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 -220 0 1 {name=M2R[1:2] l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X hide_texts=true}
 N -240 -220 -240 -190 {lab=VSS}
 N -240 -190 -240 120 {lab=VSS}
-T {M2R 32u/0.13u, M2 over 16
-diode at BR} -120 -250 0 0 0.3 0.3 {}
+T {M2R 2 x 32u/0.13u, M2 over 10
+diode at BR, two units for
+the CS current's spread} -120 -250 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 -640 0 0 {name=P4 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 120 -640 0 0 {name=l11 lab=PD}

@@ -36,68 +36,68 @@ on the schematic.
      - -20
      - wcs
      - 18.23
-     - -9.3475
-     - 0.3835
-     - 3.3997
-     - 0.11458
-     - 60.668
-     - 0.31565
-     - 12.461
+     - -9.3474
+     - 0.38335
+     - 3.3998
+     - 0.11162
+     - 59.017
+     - 0.31544
+     - 12.46
      - -11.554
-     - 39.919
-     - 9.8504
-     - power 12.5297 mW (at most 12)
+     - 39.922
+     - 9.845
+     - power 12.8775 mW (at most 12)
    * - fast_hot_low
      - ff
      - 1.08
      - 85
      - bcs
-     - 15.591
-     - -8.825
-     - 0.53609
-     - 4.6924
-     - 0.0011963
-     - 18.26
-     - 0.25294
-     - 12.523
+     - 15.59
+     - -8.8247
+     - 0.53604
+     - 4.6926
+     - 0.0011531
+     - 17.456
+     - 0.25277
+     - 12.522
      - -11.533
      - 18.655
-     - 4.6482
-     - nf 4.69239 dB (at most 4.5)
+     - 4.6445
+     - nf 4.69258 dB (at most 4.5)
    * - fast_wcs
      - ff
      - 1.32
      - -20
      - wcs
      - 18.232
-     - -8.7063
-     - 0.40874
-     - 3.4732
-     - 0.10615
-     - 49.494
-     - 0.36865
-     - 13.332
+     - -8.7061
+     - 0.40864
+     - 3.4733
+     - 0.10352
+     - 47.747
+     - 0.36843
+     - 13.331
      - -11.297
-     - 36.299
-     - 12.591
-     - power 13.6726 mW (at most 12)
+     - 36.301
+     - 12.583
+     - power 14.0473 mW (at most 12)
    * - slow_bcs
      - ss
      - 1.08
      - 85
      - bcs
-     - 15.3
-     - -9.2629
-     - 0.50701
-     - 4.696
-     - 0.0011173
-     - 22.24
-     - 0.21234
-     - 11.183
+     - 15.298
+     - -9.2627
+     - 0.50704
+     - 4.6963
+     - 0.0010743
+     - 21.406
+     - 0.21221
+     - 11.182
      - -11.47
      - 18.535
-     - 7.252
-     - nf 4.69603 dB (at most 4.5)
+     - 7.2268
+     - nf 4.69632 dB (at most 4.5)
 
 Extracted view
 --------------
@@ -123,38 +123,38 @@ on the extracted core.
      - 1.08
      - 85
      - typ
-     - 15.537
-     - -8.3059
-     - 0.40183
-     - 4.483
+     - 15.536
+     - -8.3056
+     - 0.40187
+     - 4.4832
      - none
    * - fast_hot_high
      - ff
      - 1.32
      - 85
      - bcs
-     - 16.173
-     - -8.7614
-     - 0.41448
-     - 4.4671
+     - 16.172
+     - -8.761
+     - 0.41424
+     - 4.4672
      - none
    * - fast_hot_low
      - ff
      - 1.08
      - 85
      - bcs
-     - 15.526
-     - -8.4664
-     - 0.30363
-     - 4.5637
-     - nf 4.56374 dB (at most 4.5)
+     - 15.525
+     - -8.4661
+     - 0.30357
+     - 4.5639
+     - nf 4.56393 dB (at most 4.5)
    * - slow_bcs
      - ss
      - 1.08
      - 85
      - bcs
-     - 15.177
-     - -8.8227
-     - 0.2997
-     - 4.582
-     - nf 4.58203 dB (at most 4.5)
+     - 15.175
+     - -8.8224
+     - 0.29973
+     - 4.5823
+     - nf 4.58233 dB (at most 4.5)

@@ -7,7 +7,7 @@ Pribal is a wideband inductorless balun low-noise amplifier on IHP SG13G2 at
 mixer to its two outputs. It covers 400 MHz to 1.4 GHz, which holds the 450
 and 900 MHz ISM bands and the 600 MHz and 1.4 GHz WMTS bands, over 1.08 to
 1.32 V and -20 to 85 C. A switched gain step lowers the gain by 11.2 to 13.3 dB (extracted core,
-``signoff run signoff/pribal.toml`` started 2026-12-25 06:05 UTC) when a strong
+``signoff run signoff/pribal.toml`` started 2026-12-25 10:55 UTC) when a strong
 transmitter is near. The table of electrical characteristics below comes from
 that run and from a schematic run of the shorter benches, both named above the
 table.
@@ -32,9 +32,9 @@ conductance of OUTP's, under the ratio of the two stages' transconductance,
 and a 0.52 pF shunt, so the two nodes roll off together toward 1.4 GHz
 (design failure notes M3's coupling network with its corner inside the band,
 and Imbalance at fast_cold with the estimated gate resistance).
-The DF loop gain is 0.036 to 0.058 (mean plus three sigma). These figures are
+The DF loop gain is 0.036 to 0.057 (mean plus three sigma). These figures are
 from the extracted core, ``signoff run signoff/pribal.toml`` started
-2026-12-25 06:05 UTC. A slow
+2026-12-25 10:55 UTC. A slow
 common-mode loop holds the loads' mean drop at 0.75 of their overdrive, about
 0.37 V, and a start-up path keeps the loads fully on until the bias has
 arrived. NMOS source followers, AC-coupled from the core, drive the mixer.
@@ -94,6 +94,9 @@ Operating conditions
      - Range
    * - Supply VDD
      - 1.08 to 1.32 V
+   * - Supply feed
+     - VDD fed through 1 ohm with 100 pF at the pin. Every figure is taken
+       so, except where a stiff supply is named
    * - Ambient temperature
      - -20 to 85 C
    * - Reference current IBIAS
@@ -221,7 +224,7 @@ Noise budget
 
 The noise bench splits F - 1 term by term at 900 MHz and 1.4 GHz, on the
 extracted core as on the schematic. The table holds the extracted core's terms
-(``signoff run signoff/pribal.toml``, started 2026-12-25 06:05 UTC).
+(``signoff run signoff/pribal.toml``, started 2026-12-25 10:55 UTC).
 
 .. list-table::
    :header-rows: 1
@@ -270,19 +273,31 @@ at slow_hot, 0.14 dB under the limit there. On the schematic view it reads
 Known limitations
 -----------------
 
-- The imbalance between the outputs meets the 1.5 dB limit with little
-  margin at the slow corners: mean plus three sigma of 30 samples reads 1.16
-  to 1.42 dB over the corners (the table's run), over the 1.0 dB that the
-  work aims at. With 200 samples it reads 1.03 dB at typ, 1.37 dB at
-  slow_hot, 1.34 dB at slow_cold and 1.39 dB at fast_cold (means 0.47 to
-  0.66 dB, sigma 0.19 to 0.25 dB), extracted core, from ``signoff sim
-  signoff/pribal.toml ac --samples 200 -j 2`` (started 2026-12-25 06:05 UTC,
-  outside CI). Without mismatch, OUTP sits 0.6 dB over OUTN at 400 MHz at
-  fast_cold, and OUTN up to 0.7 dB over OUTP at 1.4 GHz at the slow corners.
+- The imbalance figures hold with VDD fed through 1 ohm with 100 pF at the
+  pin. In high gain, mean plus three sigma of 30 samples reads 0.94 to
+  1.29 dB over the corners (the table's run). With 200 samples it reads
+  0.84 dB at typ, 1.15 dB at slow_hot, 1.18 dB at slow_cold and 1.19 dB at
+  fast_cold through that feed, and 0.77, 1.10, 1.10 and 1.33 dB with VDD
+  driven straight from the source, within the specification's 1.5 dB on both
+  supplies but over the 1.0 dB that the work aims at (extracted core, ``make
+  supply JOBS=8``, started 2026-12-25 12:04 UTC, outside CI). Without mismatch, OUTP
+  sits 0.61 dB over OUTN at 400 MHz at fast_cold (0.73 dB on the stiff
+  supply), and OUTN up to 0.67 dB over OUTP at 1.4 GHz at slow_hot.
+- In low gain the imbalance fails the project's 1.5 dB with a stiff supply:
+  mean plus three sigma of 30 samples reads 1.68 dB at typ, 1.59 dB at slow_hot,
+  1.45 dB at slow_cold and 1.78 dB at fast_cold, against 1.04 to 1.31 dB
+  through the fixture's feed (the same run). Without mismatch the stiff
+  supply raises the low-gain imbalance by 0.30 to 0.40 dB, against 0.05 to
+  0.12 dB in high gain, and the circuit does not yet meet it.
+- On the schematic view the high-gain imbalance reads 1.62 dB at fast_cold
+  (30 samples, the table's schematic run), over the specification's 1.5 dB,
+  which is held after extraction. The schematic carries the kit's 40 ohm of
+  gate resistance on each RF unit and estimated wire loads in place of the
+  drawn ones.
 - The noise figure at slow_hot is 0.14 dB under its limit on the extracted
   core and 0.03 dB under it on the schematic view (the table's runs).
-- The low-gain P1dB misses the project's -13 dBm at slow_hot (-13.97 dBm)
-  and slow_cold (-15.47 dBm). At those corners the sweep's -6 dBm level is
+- The low-gain P1dB misses the project's -13 dBm at slow_hot (-13.98 dBm)
+  and slow_cold (-15.48 dBm). At those corners the sweep's -6 dBm level is
   already 1.7 to 2.0 dB down, so the figure is read between its -25 and
   -6 dBm levels.
 - The low-gain compression sweep's first operating point had landed on a
@@ -293,12 +308,12 @@ Known limitations
   A low-gain state with a 4.8 ohm input that KLU once reached in the
   low-gain AC deck has not been analysed; whether power-up or a gain change
   can reach it is open.
-- The crossings outside CI (``make crossings``, 2026-12-25) miss the power
-  row at 1.32 V and -20 C (12.5 mW with slow devices and 13.7 mW with fast
-  ones, schematic). At 1.08 V and 85 C with bcs passives the noise figure
+- The crossings outside CI (``make crossings``, started 2026-12-25 12:08 UTC)
+  miss the power row at 1.32 V and -20 C (12.9 mW with slow devices and
+  14.0 mW with fast ones, schematic). At 1.08 V and 85 C with bcs passives the noise figure
   reads 4.56 dB with fast devices and 4.58 dB with slow ones on the extracted
   core, and 4.69 and 4.70 dB on the schematic. With slow devices at 1.32 V
-  and -20 C the start-up relaxation reads 61 mV against the project's 50 mV,
+  and -20 C the start-up relaxation reads 59 mV against the project's 50 mV,
   and with fast devices and wcs passives there the gain-step glitch reads
   12.6 mV against the project's 10 mV (schematic).
 - At the slow corners the VBP clamp holds VBP above the value the loads want,

@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn (rows 1 to 10), and the
 first circuit and the revised plan were reviewed again (rows 11 to 27). Rows 28
 to 35 were met while the circuit, the gain step and its benches were built.
 Rows 36 to 52 come from the review of the second circuit, its layout, model
-and benches, and are worked in the third circuit. Rows 53 to 55 were found
+and benches, and are worked in the third circuit. Rows 53 to 56 were found
 in the third circuit. Each
 row is a failing case, what it would break, what the design does about it,
 and where this project checks it. The rows of the specification named here
@@ -265,7 +265,7 @@ and whatever is still open is on ``signoff/pending``.
    * - 45
      - Thirty mismatch samples carry about 0.3 dB of sampling error on the imbalance's mean plus three sigma, so the verdict rode on the draw.
      - a verdict by chance
-     - CF4 is two 79 fF units, so XP carries about two fifths of M4's gate, and the loads balance the band edge (rows 53 and 54). Mean plus three sigma on the extracted core reads 1.16 to 1.42 dB with 30 samples (signoff run started 2026-12-25 06:05 UTC) and 1.03 to 1.39 dB with 200 (``signoff sim signoff/pribal.toml ac --samples 200``, started 06:05 UTC), so the 30-sample verdict agrees with the 200-sample one within its sampling error. The 1.0 dB aim is listed in ``signoff/pending``.
+     - CF4 is two 79 fF units, so XP carries about two fifths of M4's gate, and the loads balance the band edge (rows 53 and 54). Mean plus three sigma on the extracted core reads 0.94 to 1.29 dB with 30 samples (signoff run started 2026-12-25 10:55 UTC) and 0.84 to 1.19 dB with 200 (``make supply``, started 12:04 UTC), so the 30-sample verdict agrees with the 200-sample one within its sampling error. The 1.0 dB aim is listed in ``signoff/pending``.
      - ``imbalance`` row; the 200-sample record in the datasheet
    * - 46
      - The layout script held a row placer, a track router, an order generator and a clearance search, R4's centroid sat off the axis, M3 and M4 used different cells, VGCG was decoupled on one side and the rings were tied at two corners.
@@ -295,7 +295,7 @@ and whatever is still open is on ``signoff/pending``.
    * - 51
      - With rppd carrying most of each load, the gain step's branches must carry two thirds of the current, and rail-driven switches would rail VBP at slow_hot and turn the main PMOS off at fast_cold.
      - breaks the gain step
-     - In low gain, branch units whose gates a sequencer joins to VBP let the loop set the branch current, beside fixed units on a slow RC that hold the gain under rectified current, three units on XP and nine on XN. The step is 11.2 to 13.3 dB (signoff run started 2026-12-25 06:05 UTC).
+     - In low gain, branch units whose gates a sequencer joins to VBP let the loop set the branch current, beside fixed units on a slow RC that hold the gain under rectified current, three units on XP and nine on XN. The step is 11.2 to 13.3 dB (signoff run started 2026-12-25 10:55 UTC).
      - the project's gain-step rows; the gainstep bench's settling
    * - 52
      - The 0.45 pF node rule was set for a lower node impedance; at 213 to 240 ohm the node must carry 0.32 to 0.36 pF.
@@ -317,3 +317,8 @@ and whatever is still open is on ``signoff/pending``.
      - breaks the noise figure inside the ranges
      - CXN at 0.52 pF returns XN's band-edge gain.
      - ``typ_hot_low`` of ``make crossings``
+   * - 56
+     - On a stiff supply the imbalance read 1.54 dB at fast_cold over 200 samples.
+     - breaks the imbalance row
+     - Two CS replica units cut the spread of M2's current.
+     - ``make supply``
