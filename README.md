@@ -181,8 +181,9 @@ each of them.
 
 `make test` ends each sign-off with its verdict. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`. `.ci/run` on a clean clone with an empty HOME took 37 min 26 s
-on 8 cores for commit 732427d (2026-12-25), over the 30 minutes that the specification aims at.
+listed in `signoff/pending`. `.ci/run` on a clean clone with an empty HOME took 43 min 54 s
+on 8 cores for commit 3126f37 (2026-12-25), over the 30 minutes that the specification aims at.
+The longest runs are the low-gain compression sweeps, 1225 to 1530 s a corner in that run.
 
 ## Layout of the repository
 
