@@ -60,7 +60,7 @@ The table below is written from the sign-off run of the third circuit with its
 loads rebalanced for the estimated gate resistance and a two-unit CS replica, and from
 a schematic run of the shorter benches, both named above it (the schematic run left out
 the two compression sweeps). Every bench feeds VDD through 1 ohm with 100 pF at the
-pin, and every figure is taken so. It gives each row of the specification and of the project at each corner for
+pin, and every figure is taken so, except where a stiff supply is named. It gives each row of the specification and of the project at each corner for
 two views of that circuit.
 "Extracted" has the drawn core extracted with its MOS units restored, beside the bias
 generator, the followers and the gain step as schematics; "schematic" is every cell
