@@ -85,3 +85,15 @@ replica (1.68, 1.59 and 1.78 dB with two units, same run; 1.65, 1.58 and
 1.76 dB with one, ``signoff sim benches/supply.toml ac_low ac_low_stiff
 --samples 30 -j 8``, started 2026-12-25 10:54 UTC), and is listed in
 ``signoff/pending``.
+
+On the schematic view, whose RF units carry the kit's 40 ohm of gate
+resistance and estimated wire loads, the 30-sample imbalance row read
+1.62 dB at fast_cold with the two-unit replica (``signoff sim
+signoff/pribal.toml`` with the ten analog benches, ``--schematic``, started
+2026-12-25 10:55 UTC), against 1.45 dB with one unit (the same command,
+started 2026-12-25 05:41 UTC). The
+added instances move every later mismatch draw, so the 30 samples are new
+draws. With 200 samples the schematic view reads 1.40 dB through the
+fixture's feed and 1.51 dB on the stiff supply at fast_cold (started
+2026-12-25 11:22 UTC). The specification holds the row after extraction, where
+it is met, and the schematic figure is listed in ``signoff/pending``.
